@@ -1,0 +1,56 @@
+# ain_pad: ESD-protected analog input pad on SKY130
+
+CONFIG := signoff/ain_pad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := zap_ps zap_ns zap_ds modes hold powerup step leak zap_fast pad_cap
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+PYTHON ?= python3
+SETUP := build/setup.done
+
+.PHONY: all setup signoff test unit bench corners clean
+
+all: signoff
+
+# tools and Python packages
+$(SETUP): requirements.txt
+	@for tool in ngspice signoff patch; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -d "$$PDK_ROOT/sky130A" || { echo "missing kit: PDK_ROOT/sky130A" >&2; exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+setup: $(SETUP)
+
+# sign-off of the whole cell
+signoff: $(SETUP)
+	signoff run $(CONFIG)
+
+# own measurement tests, then every configuration
+unit: $(SETUP)
+	cd tests && $(PYTHON) -m pytest -q
+
+test: unit
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; done; exit $$status
+
+# one bench at one corner, e.g. make bench BENCH=hold CORNER=ff_cold
+BENCH ?= zap_ps
+CORNER ?= tt
+bench: $(SETUP)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every bench at every corner; corners of one bench run in turn because
+# signoff sim empties the bench's run folder each time
+CORNER_RUNS := $(foreach bench,$(BENCHES),build/corners/$(bench).txt)
+
+build/corners/%.txt: $(SETUP)
+	@mkdir -p build/corners
+	@rm -f $@
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $* --corner $$corner >> $@ 2>&1 || echo "$* $$corner: run failed" >> $@; done
+
+corners: $(CORNER_RUNS)
+	@grep -h "^[a-z_]* [a-z_]*\( [a-z0-9=. ]*\)\?: " $(CORNER_RUNS) | grep -v mismatch | tee build/corners/summary.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+* ain_pad series resistor and secondary diodes
+
+.subckt secondary_guard PAD CORE VDD VSS
+
+* 1 kohm: limits the secondary diode current to a few mA at 4 to 8 V across it,
+* 2 um wide so a few mA is well inside the poly's pulse rating
+xser PAD CORE sky130_fd_pr__res_generic_po w=2 l=40.3
+
+* small diodes, 2 x 4 um: they carry only I_sec, and their capacitance sits behind R_ser
+xup CORE VDD sky130_fd_pr__diode_pd2nw_05v5 area=8 perim=12
+xdn VSS CORE sky130_fd_pr__diode_pw2nd_05v5 area=8 perim=12
+
+.ends secondary_guard
