@@ -59,3 +59,26 @@ the clamp had come on at all.
 
 Fix: ``on_ns`` is printed only when the clamp gate was seen above half the
 supply, so a missing gate gives no figure and the run fails.
+
+Time step collapse in modes
+---------------------------
+
+This failure is still open. ``modes`` holds six copies of the cell, one a
+mode, in one run. It converges at tt, ss_hot and ff_hot, but at ss_cold the
+time step collapses at 120 ns (pad positive, at the lower primary diode) and
+at ff_cold at 41 ps (pad negative). The same modes converge in their own
+benches (``zap_ps`` and ``zap_ns``) at those corners.
+
+What was tried, on the failing runs: Gear integration (it moves the failure
+to another mode or time), a tighter or looser reltol, itl4 = 100, a 5 ps or
+10 ps step limit, a larger gmin, rshunt, and a finite diode series
+resistance in place of zero. Running the modes one after another on one cell
+(the stress steered by altering the source and tie resistors) made the
+supply-negative mode fail on its own at 0.14 ns on the pad at every corner.
+There the pad floats between the two primary diodes, which turn on together,
+and the failure needs both diodes and more than one clamp unit. cshunt of
+10 fF let that run converge at tt but not at ss_hot, and at ss_cold it ran
+for 14 minutes without finishing, so that version was dropped.
+
+The row ``function`` is open for this reason as well, and ``make corners``
+records the two failing corners.
