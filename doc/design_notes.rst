@@ -42,8 +42,8 @@ leaks 1.4 nA at 27 C.
 zap_fast stall
 --------------
 
-With a 2 ps or 5 ps print step the 100 ps edge run made no progress in
-15 minutes of CPU time. With a 10 ps print step the same deck finishes in
+With a 2 ps print step the 100 ps edge run made no progress in 15 minutes
+of CPU time, and with a 5 ps step it had not finished after 2 minutes. With a 10 ps print step the same deck finishes in
 5 seconds and resolves the 47 ps peak.
 
 Fix: ``zap_fast`` uses a 10 ps step. Its run time is part of the corner runs.
@@ -69,16 +69,18 @@ time step collapses at 120 ns (pad positive, at the lower primary diode) and
 at ff_cold at 41 ps (pad negative). The same modes converge in their own
 benches (``zap_ps`` and ``zap_ns``) at those corners.
 
-What was tried, on the failing runs: Gear integration (it moves the failure
-to another mode or time), a tighter or looser reltol, itl4 = 100, a 5 ps or
-10 ps step limit, a larger gmin, rshunt, and a finite diode series
-resistance in place of zero. Running the modes one after another on one cell
-(the stress steered by altering the source and tie resistors) made the
-supply-negative mode fail on its own at 0.14 ns on the pad at every corner.
-There the pad floats between the two primary diodes, which turn on together,
-and the failure needs both diodes and more than one clamp unit. cshunt of
-10 fF let that run converge at tt but not at ss_hot, and at ss_cold it ran
-for 14 minutes without finishing, so that version was dropped.
+What was tried: Gear integration (at ff_cold it moves the failure to
+120 ns in another mode), itl4 = 100, or a finite diode series resistance in
+place of zero each let ss_cold finish but not ff_cold. A tighter reltol, a
+10 ps step limit and rshunt changed neither corner. Running the modes one
+after another on one cell (the stress steered by altering the source and tie
+resistors) made the supply-negative mode fail on its own at 0.14 ns on the
+pad at every corner tried, also with a 5 ps step limit or a larger gmin. There
+the pad floats between the two primary diodes, which turn on together. With
+the clamp removed, or with one clamp unit in place of ten, that run
+converges. cshunt of 10 fF let it converge at tt but not at ss_hot, and at
+ss_cold it ran for 14 minutes without finishing, so that version was
+dropped.
 
 The row ``function`` is open for this reason as well, and ``make corners``
 records the two failing corners.

@@ -53,7 +53,7 @@ rows it judges. The corners are those of the specification's lock: tt
 | Supply, 1.2 ns TLP (`zap_fast`, stretch) | at most 5.0 V | 3.52 V | 3.76 V, ss_hot | printed |
 | Added pad capacitance (`pad_cap`, stretch) | at most 1.5 pF | 0.84 pF | 0.99 pF, ss_hot | printed |
 
-Every zap bench delivered at least 1.41 A at every corner. `modes` does not
+Every zap run that finished delivered at least 1.41 A. `modes` does not
 converge at ss_cold and ff_cold, although each of its modes does in its own
 bench there; the design notes keep what was tried. The supply of
 each stress mode at tt is 2.06 V (pad positive to ground), 0.24 V (pad
