@@ -177,3 +177,63 @@ schematics. One ``signoff sim`` each, on the schematic:
 
 The stress model lowers both leakage and drive by 5% to 11%, far from any
 limit, so the signed-off figures leave it out and the datasheet says so.
+
+Clamp law near threshold
+------------------------
+
+The first fit of the plain alpha-power law, I = K W (V - V_T)^alpha, to one
+extracted clamp unit with its gate on its drain missed the simulated points
+by 8.2% at tt, all of it below 30 mA a unit, where the law falls to zero and
+the unit does not.
+
+Cause: the plain law has a hard threshold. The TLP I-V curve starts at 0.1 A,
+which is 10 mA a unit.
+
+Fix: the overdrive is rounded with a knee, V_ov = s ln(1 + exp((V - V_T) / s)).
+The fit from 5 mA a unit now meets every point within 3.3% at tt (s = 77 mV,
+alpha = 1.07, V_T = 0.83 V), and the bench fails when a fit misses by more
+than 5%.
+
+Diode fixes after the analysis
+------------------------------
+
+The model's first leakage run read 62 uA of reverse current in the lower pad
+diodes at 85 C, against 0.76 nA a moment later.
+
+Cause: the deck's ``altermod`` block came after its analysis block, so the
+analysis ran with the kit's 1e-12 ohm diode series resistance, whose internal
+node turns nanoamps into rounding noise (see the first note).
+
+Fix: the model bench writes the diode changes ahead of every analysis, as
+``benches/kit_diodes.inc`` does in the whole-cell benches.
+
+A loop variable named temp
+--------------------------
+
+The leakage deck printed "bad type given for option temp" once a pass.
+
+Cause: the control loop's variable was called ``temp``, and ngspice takes a
+shell variable of that name for the option, as a string.
+
+Fix: the loop variable is ``celsius``, and the temperature is set with
+``option temp = $celsius``. The run log is checked for any line that starts
+with "Error", which now fails the bench.
+
+Leakage under gmin
+------------------
+
+The first leakage fit gave an activation energy of 0.37 eV between -20 C and
+27 C and 1.2 eV between 27 C and 85 C for the upper pad diode.
+
+Cause: ngspice's default gmin of 1e-12 S passes 0.9 pA at the pad's 0.9 V,
+more than the junction itself below 27 C (0.33 pA at 27 C, 0.08 fA at -20 C),
+so the cold points measured gmin. With gmin out of the way the kit's diodes
+still follow no single Arrhenius law with a T^3 factor, and the lower diode
+missed that law by 18%.
+
+Fix: the model's leakage deck lowers gmin to 1e-21 S, and the law is the
+SPICE saturation-current law with its exponent free, fitted on five
+temperatures. It meets every point within 1.2% at tt. The fitted exponents
+(8.5 and 19) and activation energies (0.96 and 0.43 eV) are effective values,
+not the kit's parameters. The ``leak`` bench keeps the default gmin, which
+matters only below about 27 C, where every leakage row has a wide margin.

@@ -76,8 +76,8 @@ drawn core extracted and the diodes and guard as schematic, and from
        2 cores at the first per-bench caps.
      - About 90 runs, each bench under 30 s at any corner, ``modes`` and
        ``model`` under 2 minutes.
-     - ``modes`` takes 44 s a corner (six runs of about 7 s). The CI wall
-       time is in the README.
+     - ``modes`` takes 44 s a corner (six runs of about 7 s) and ``model``
+       12 s at tt. The CI wall time is in the README.
    * - 7
      - low
      - The plan had the temperature drift of res_high_po backwards. Tau is
@@ -158,3 +158,38 @@ drawn core extracted and the diodes and guard as schematic, and from
        runs, and the unit's row is its drop at 150 mA, at most 2.5 V.
      - ``signoff run signoff/clamp_unit.toml``: the fault is caught by LVS,
        and the drop is 2.08 V at ss_hot.
+   * - 17
+     - high
+     - A model fitted on the whole-cell transient that it is compared with
+       agrees with it by construction, so ``model_agreement`` would judge
+       nothing.
+     - The model's parameters come from block simulations only (one
+       extracted clamp unit's I-V, the up diode's forward I-V, the resistor
+       lines of ``ain_pad``), and the ``zap_ps`` transient enters only the
+       error.
+     - ``make model``: the model's supply is within 0.26% of the
+       transistors' at every corner, 0.056% at tt.
+   * - 18
+     - medium
+     - A model that takes the clamp width from the architecture (3000 um)
+       keeps its plateau when units drop out of ``rail_clamp``, and half the
+       clamp still meets every TLP row (3.01 V at tt), so no TLP row would
+       show the slip.
+     - The model reads the width from the netlist it simulates, counting the
+       units that the inverter drives. The circuit fault gates units 6 to 10
+       from TRIG.
+     - The fault's two entries in ``signoff/ain_pad.toml``: the supply
+       leakage row catches it (593 mA at tt), and the width test prints the
+       model's plateau moving from 2.085 V to 3.014 V. Under the fault the
+       model bench gives 3.014 V against 3.009 V from transistors.
+   * - 19
+     - medium
+     - The junctions' reverse currents at 27 C and below are under the 1 pA
+       that ngspice's default gmin passes, so a leakage law fitted to them
+       fits gmin, and a single Arrhenius law with a T^3 factor missed the
+       kit's pw2nd_05v5 points by 18%.
+     - The model's leakage deck lowers gmin to 1e-21 S and fits five
+       temperatures with the SPICE saturation-current law, whose exponent
+       is left free.
+     - ``model``: the fit meets every point within 1.2% at tt, and the model
+       gives 0.173 nA of pad leakage at 85 C against 0.178 nA from ``leak``.

@@ -1,0 +1,1 @@
+"""Python model of ain_pad: clamp I-V, leakage, added capacitance and noise."""
