@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := rc_detector trigger_inverter clamp_unit
 SETUP := build/setup.done
 
-.PHONY: all setup signoff test unit bench corners crossings layout clean
+.PHONY: all setup signoff test unit bench corners crossings layout model clean
 
 all: signoff
 
@@ -41,7 +41,7 @@ signoff: $(SETUP) layout
 
 # own measurement tests, then every configuration
 unit: $(SETUP)
-	cd tests && $(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q tests records doc
 
 test: unit layout signoff/corners.toml
 	@status=0; for config in $(CONFIGS); do \
@@ -69,6 +69,19 @@ build/corners/$(VIEW)/%.txt: $(SETUP) layout
 corners: $(CORNER_RUNS)
 	@grep -h "^[a-z_]* [a-z_]*\( [a-z0-9=. ]*\)\?: " $(CORNER_RUNS) | grep -v mismatch | tee build/corners/$(VIEW)/summary.txt
 
+# the model bench at every corner, for the datasheet (outside CI); its curves
+# and fits go to build/model/CORNER and its figures to build/model/figures.txt
+model: $(SETUP) layout
+	@rm -rf build/model && mkdir -p build/model
+	@status=0; for corner in $(CORNERS); do \
+	  mkdir -p build/model/$$corner; \
+	  if signoff sim $(CONFIG) model --corner $$corner > build/model/$$corner/run.log 2>&1; then \
+	    cp build/signoff/ain_pad.sim.model/spec/model/$$corner/*.csv \
+	      build/signoff/ain_pad.sim.model/spec/model/$$corner/command.log build/model/$$corner/; \
+	  else echo "model $$corner: run failed" >> build/model/figures.txt; status=1; fi; \
+	  grep "^model $$corner:" build/model/$$corner/run.log >> build/model/figures.txt || status=1; \
+	done; cat build/model/figures.txt; exit $$status
+
 clean:
 	rm -rf build
 
@@ -78,3 +91,23 @@ crossings: $(SETUP) layout
 	-signoff run crossings/crossings.toml > build/crossings.log 2>&1
 	tail -3 build/crossings.log
 	$(PYTHON) crossings/table.py build/signoff/crossings/spec/values.csv build/crossings.log > doc/crossings.rst
+
+# datasheet curves, core picture and tables, from the outputs of make test,
+# make model and make records in DATASHEET_BUILD. They take long, so none is
+# run here.
+DATASHEET_BUILD ?= build
+
+.PHONY: datasheet
+datasheet: $(SETUP) layout
+	$(PYTHON) doc/figures.py $(DATASHEET_BUILD) doc
+	$(KLAYOUT_PYTHON) layout/pictures.py core
+	$(PYTHON) doc/tables.py $(DATASHEET_BUILD)
+
+# transistor records of the whole cell for the datasheet, outside CI; tables
+# in build/records and the summary in records/summary.csv. RECORDS_JOBS bounds
+# the ngspice runs at once, because the machine is shared.
+RECORDS_JOBS ?= 3
+
+.PHONY: records
+records: $(SETUP) layout
+	$(PYTHON) records/run.py --jobs $(RECORDS_JOBS)

@@ -1,0 +1,280 @@
+"""Writes the generated tables of doc/datasheet.rst from the sign-off, model and record runs."""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.rst"
+LIMITS = ROOT / "signoff" / "ain_pad.limits.toml"
+SUMMARY = ROOT / "records" / "summary.csv"
+BLOCKS = {
+    "rc_detector": "Detector time constant, inverter on TRIG",
+    "trigger_inverter": "Supply in the first 2 ns of the TLP, drawn inverter",
+    "clamp_unit": "Clamp unit drop at 150 mA, gate on drain",
+}
+# mode: stressed pin and sign, grounded pin, path
+MODES = {
+    "ps": ("PAD +", "VSS", "D_up, rails, clamp"),
+    "ns": ("PAD -", "VSS", "D_dn"),
+    "pd": ("PAD +", "VDD", "D_up"),
+    "nd": ("PAD -", "VDD", "clamp, then D_dn"),
+    "dsp": ("VDD +", "VSS", "clamp"),
+    "dsn": ("VDD -", "VSS", "clamp drain junctions"),
+}
+SCALED = {"mA": ("uA", 1e3)}
+
+
+class InputError(Exception):
+    pass
+
+
+def read_values(path):
+    """{(row, corner): [values]} from a sign-off run's values.csv; samples add values."""
+    if not path.is_file():
+        raise InputError(f"{path} is missing (signoff run writes it)")
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise InputError(f"{path}: garbled line {record}") from None
+            corner = record["where"].split()[0]
+            values.setdefault((record["row"], corner), []).append(value)
+    if not values:
+        raise InputError(f"{path} holds no figure")
+    return values
+
+
+def read_figures(path):
+    """{corner: {name: value}} from the model's lines 'model CORNER: name=value, ...'."""
+    if not path.is_file():
+        raise InputError(f"{path} is missing (make model writes it)")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^model (\w+): (.*)$", line)
+        if not match:
+            raise InputError(f"{path}: unparsed line {line!r}")
+        pairs = [pair.split("=") for pair in match.group(2).split(", ")]
+        try:
+            found[match.group(1)] = {name: float(value) for name, value in pairs}
+        except ValueError:
+            raise InputError(f"{path}: garbled line {line!r}") from None
+    return found
+
+
+def read_summary(path):
+    """{(figure, corner): (value, unit)} from records/summary.csv; a failed run stays text."""
+    if not path.is_file():
+        raise InputError(f"{path} is missing (make records writes it)")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    found = {}
+    for record in csv.DictReader(lines):
+        found[(record["figure"], record["corner"])] = (record["value"], record["unit"])
+    return found
+
+
+def mode_supplies(folder, corners):
+    """{(mode, corner): supply} from the modes bench's logs."""
+    found = {}
+    for corner in corners:
+        log = folder / corner / "command.log"
+        if not log.is_file():
+            raise InputError(f"{log} is missing (signoff run writes it)")
+        for line in log.read_text().splitlines():
+            match = re.match(r"^supply_v_(\w+) = ([-+0-9.eE]+)$", line.strip())
+            if match:
+                found[(match.group(1), corner)] = float(match.group(2))
+        for mode in MODES:
+            if (mode, corner) not in found:
+                raise InputError(f"{log} has no supply for mode {mode}")
+    return found
+
+
+def show(value, unit):
+    if unit in SCALED and abs(value) < 0.1:
+        unit, scale = SCALED[unit]
+        value *= scale
+    if abs(value) >= 100:
+        return f"{value:.0f} {unit}"
+    return f"{value:.3g} {unit}"
+
+
+def end(found, pick, unit):
+    """One end of a row's range, with its corner where the corners differ."""
+    value, corner = pick(found)
+    if len({round(value, 12) for value, _ in found}) == 1:
+        return show(value, unit) + (", every corner" if len({corner for _, corner in found}) > 1 else "")
+    return f"{show(value, unit)}, {corner}"
+
+
+def limit_text(spec):
+    if "max" in spec:
+        return f"at most {spec['max']:g} {spec['unit']}"
+    return f"at least {spec['min']:g} {spec['unit']}"
+
+
+def table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def electrical(limits, values):
+    corners = [corner["name"] for corner in limits["corner"]]
+    rows = []
+    for spec in limits["spec"]:
+        found = [(value, corner) for corner in spec.get("corners", corners)
+                 for value in values.get((spec["name"], corner), [])]
+        if not found:
+            raise InputError(f"no figure for row {spec['name']}")
+        unit = spec["unit"]
+        typical = [value for value, corner in found if corner == "tt"]
+        source = "model against extracted core" if spec["name"] == "model_agreement" else "extracted core"
+        if spec.get("samples"):
+            source += f", {spec['samples']} mismatch samples"
+        about = spec["about"] + (" (stretch)" if spec.get("stretch") else "")
+        if len(found) == 1 and not typical:
+            source += f", {found[0][1]}"
+        rows.append([about, end(found, min, unit), show(typical[0], unit) if typical else "",
+                     end(found, max, unit), limit_text(spec), source])
+    return table(["Characteristic", "Min", "Typical", "Max", "Limit", "Source"], rows, [34, 14, 10, 14, 14, 14])
+
+
+def blocks(build):
+    rows = []
+    for cell, about in BLOCKS.items():
+        config = tomllib.loads((ROOT / "signoff" / f"{cell}.toml").read_text())
+        spec = config["spec"][0]
+        values = read_values(build / "signoff" / cell / "spec" / "values.csv")
+        found = [(value, corner) for (row, corner), group in values.items() if row == spec["name"]
+                 for value in group]
+        rows.append([about, end(found, min, spec["unit"]), show(values[(spec["name"], "tt")][0], spec["unit"]),
+                     end(found, max, spec["unit"]), limit_text(spec)])
+    return table(["Block characteristic", "Min", "Typical", "Max", "Limit"], rows, [40, 16, 12, 16, 16])
+
+
+def modes(supplies, corners):
+    rows = []
+    for mode, (stressed, grounded, path) in MODES.items():
+        worst = max((supplies[(mode, corner)], corner) for corner in corners)
+        rows.append([mode.upper() if len(mode) == 2 else {"dsp": "DS+", "dsn": "DS-"}[mode], stressed, grounded,
+                     path, f"{supplies[(mode, 'tt')]:.2f} V", f"{worst[0]:.2f} V, {worst[1]}"])
+    return table(["Mode", "Stressed", "Grounded", "Path", "Supply, tt", "Supply, worst"], rows)
+
+
+def model(figures, values, corners):
+    rows = []
+    for corner in corners:
+        if corner not in figures:
+            raise InputError(f"no model run at {corner}")
+        found = figures[corner]
+        rows.append([corner, f"{found['transistor_supply_v']:.3f} V", f"{found['model_supply_v']:.3f} V",
+                     f"{found['clamp_error_pct']:.2f} %", f"{found['model_largest_current_a']:.2f} A",
+                     f"{values[('pad_capacitance', corner)][0]:.3f} pF", f"{found['model_added_pf']:.3f} pF",
+                     f"{values[('pad_leakage', corner)][0]:.3f} nA", f"{found['model_pad_leak_85c_na']:.3f} nA",
+                     f"{found['model_noise_nv_rthz']:.2f} nV/rtHz"])
+    return table(["Corner", "Supply, transistors", "Supply, model", "Error", "Largest TLP current, model",
+                  "Added capacitance, transistors", "Added capacitance, model", "Pad leakage at 85 C, transistors",
+                  "Pad leakage at 85 C, model",
+                  "Noise at 1 kHz, model"], rows)
+
+
+def read_tlp(path):
+    """{corner: [(current, input gate)]} from make records' TLP I-V points."""
+    if not path.is_file():
+        raise InputError(f"{path} is missing (make records writes it)")
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                point = (float(record["current_a"]), float(record["core_v"]))
+            except (KeyError, TypeError, ValueError):
+                raise InputError(f"{path}: garbled line {record}") from None
+            found.setdefault(record["corner"], []).append(point)
+    return found
+
+
+def crossing(points, limit):
+    """The current at which the second figure of (current, figure) points first reaches limit,
+    linear between points; None when no point reaches it."""
+    points = sorted(points)
+    if not points or points[0][1] >= limit:
+        raise InputError(f"the lowest point already reaches {limit}")
+    for (current, figure), (next_current, next_figure) in zip(points, points[1:]):
+        if next_figure >= limit:
+            return current + (limit - figure) / (next_figure - figure) * (next_current - current)
+    return None
+
+
+def capacity(summary, figures, points, gate_limit):
+    rows = []
+    for corner in ("tt", "ss_hot", "ff_hot"):
+        value, unit = summary.get(("tlp_max_current", corner), ("no record", ""))
+        shown = f"{float(value):.2f} {unit}" if re.match(r"^[-+0-9.eE]+$", value) else value
+        gate = crossing(points[corner], gate_limit) if corner in points else None
+        rows.append([corner, shown, f"{figures[corner]['model_largest_current_a']:.2f} A",
+                     "no record" if corner not in points else
+                     "beyond the last point" if gate is None else f"{gate:.2f} A"])
+    return table(["Corner", "Supply at 4.0 V, transistors", "Supply at 4.0 V, model",
+                  f"Input gate at {gate_limit:g} V, transistors"], rows)
+
+
+def fits(log):
+    """The model bench's fit lines at one corner, as a table."""
+    if not log.is_file():
+        raise InputError(f"{log} is missing (make model writes it)")
+    rows = [re.match(r"^fit ([^:]+): (.*)$", line).groups() for line in log.read_text().splitlines()
+            if line.startswith("fit ")]
+    if not rows:
+        raise InputError(f"{log} holds no fit")
+    return table(["Fit", "Parameters, and the worst miss of a simulated point"], [list(row) for row in rows], [20, 80])
+
+
+def generated(build):
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    values = read_values(build / "signoff" / "ain_pad" / "spec" / "values.csv")
+    figures = read_figures(build / "model" / "figures.txt")
+    return {
+        "electrical": electrical(limits, values),
+        "blocks": blocks(build),
+        "modes": modes(mode_supplies(build / "signoff" / "ain_pad" / "spec" / "modes", corners), corners),
+        "model": model(figures, values, corners),
+        "fits": fits(build / "model" / "tt" / "command.log"),
+        "capacity": capacity(read_summary(SUMMARY), figures, read_tlp(build / "records" / "tlp_iv.csv"),
+                             next(spec["max"] for spec in limits["spec"] if spec["name"] == "gate_positive_zap")),
+    }
+
+
+def fill(text, tables):
+    """The datasheet with each generated block between its markers replaced."""
+    for name, body in tables.items():
+        pattern = re.compile(rf"(^\.\. generated {name}\n)(.*?)(^\.\. end generated {name}\n)", re.M | re.S)
+        if not pattern.search(text):
+            raise InputError(f"{DATASHEET} has no markers for {name}")
+        text = pattern.sub(lambda match: match.group(1) + "\n" + body + "\n\n" + match.group(3), text)
+    return text
+
+
+def main(arguments):
+    build = Path(arguments[0]) if arguments else ROOT / "build"
+    try:
+        text = fill(DATASHEET.read_text(), generated(build))
+    except InputError as error:
+        print(f"tables: datasheet not changed\n{error}", file=sys.stderr)
+        return 1
+    DATASHEET.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,81 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tables  # noqa: E402
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_crossing_between_points():
+    points = [(2.42, 3.68), (3.64, 4.60), (1.0, 2.6)]
+    assert tables.crossing(points, 4.5) == pytest.approx(2.42 + 0.82 / 0.92 * 1.22)
+
+
+def test_crossing_not_reached_and_reached_at_once():
+    assert tables.crossing([(1.0, 2.0), (2.0, 3.0)], 4.5) is None
+    with pytest.raises(tables.InputError):
+        tables.crossing([(1.0, 4.6), (2.0, 5.0)], 4.5)
+
+
+def test_ends_pick_the_corner_in_either_order():
+    found = [(2.27, "ss_hot"), (1.91, "ff_cold")]
+    assert tables.end(found, max, "V") == "2.27 V, ss_hot"
+    assert tables.end(found[::-1], min, "V") == "1.91 V, ff_cold"
+    assert tables.end([(0.178, "tt"), (0.178, "ss_hot")], max, "nA") == "0.178 nA, every corner"
+
+
+def test_small_currents_shown_in_microamps():
+    assert tables.show(0.000932, "mA") == "0.932 uA"
+    assert tables.show(1227.3, "ns") == "1227 ns"
+
+
+def test_values_samples_add_up(tmp_path):
+    path = write(tmp_path / "values.csv", "row,where,value,unit,netlist\nhold,ff_cold sample 1,1226,ns,x\n"
+                 "hold,ff_cold sample 2,1220,ns,x\n")
+    assert tables.read_values(path) == {("hold", "ff_cold"): [1226.0, 1220.0]}
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nhold,tt,fast\n", "row,where,value\n"])
+def test_garbled_or_empty_values_fail(tmp_path, text):
+    with pytest.raises(tables.InputError):
+        tables.read_values(write(tmp_path / "values.csv", text))
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(tables.InputError):
+        tables.read_values(tmp_path / "absent.csv")
+    with pytest.raises(tables.InputError):
+        tables.read_figures(tmp_path / "absent.txt")
+
+
+def test_model_figures_and_a_garbled_line(tmp_path):
+    path = write(tmp_path / "figures.txt", "model tt: model_supply_v=2.0854, clamp_error_pct=0.056\n")
+    assert tables.read_figures(path) == {"tt": {"model_supply_v": 2.0854, "clamp_error_pct": 0.056}}
+    write(path, "model tt: model_supply_v=high\n")
+    with pytest.raises(tables.InputError):
+        tables.read_figures(path)
+    write(path, "model ss_hot: run failed\n")
+    with pytest.raises(tables.InputError):
+        tables.read_figures(path)
+
+
+def test_markers_must_be_there():
+    with pytest.raises(tables.InputError):
+        tables.fill("no markers\n", {"model": "table"})
+    text = ".. generated model\nold\n.. end generated model\n"
+    assert "new" in tables.fill(text, {"model": "new"}) and "old" not in tables.fill(text, {"model": "new"})
+
+
+def test_fits_read_and_missing(tmp_path):
+    log = write(tmp_path / "command.log", "clamp_units = 10\nfit clamp: K 4.5e-4 A/um, worst 3.3%\n")
+    assert "K 4.5e-4 A/um, worst 3.3%" in tables.fits(log)
+    with pytest.raises(tables.InputError):
+        tables.fits(write(tmp_path / "empty.log", "clamp_units = 10\n"))
+    with pytest.raises(tables.InputError):
+        tables.fits(tmp_path / "absent.log")

@@ -1,0 +1,366 @@
+import math
+import re
+import subprocess
+
+import pytest
+
+import run
+import tlp
+
+RECORDS = tlp.ROOT / "records"
+BOLTZMANN = 1.380649e-23
+
+
+def close(value, expected, tolerance=0.01):
+    return abs(value - expected) <= tolerance * abs(expected)
+
+
+def ngspice(deck, folder):
+    """Figures echoed as 'name = number' by one ngspice run."""
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found, output
+
+
+def controls(name):
+    """The control blocks of a record deck, for a stand-in circuit."""
+    text = (RECORDS / name).read_text()
+    return "".join(re.findall(r"^\.control\n.*?^\.endc\n", text, flags=re.M | re.S))
+
+
+# TLP point on a stand-in cell: 5 ohm to ground, supply 0.4 of the pad with a
+# 1 V spike at 10 ns, input gate 0.6 of the pad
+STAND_IN = """
+rcell pad 0 5
+vspike spike 0 pwl(0 0 9n 0 10n 1 11n 0)
+bsupply vdd 0 v=0.4*v(pad)+v(spike)
+bcore core 0 v=0.6*v(pad)
+"""
+
+
+def test_tlp_point_on_a_stand_in(tmp_path, monkeypatch):
+    stand_in = tmp_path / "stand_in.inc"
+    stand_in.write_text(STAND_IN)
+    empty = tmp_path / "empty.inc"
+    empty.write_text("")
+    monkeypatch.setattr(tlp, "PAD_UNDER_TEST", stand_in)
+    found, log = ngspice(tlp.deck(76.5, str(empty), str(empty)), tmp_path)
+    figures = tlp.figures(log)
+    pad = 76.5 * 5 / 55
+    assert close(figures["current_a"], 76.5 / 55), log
+    assert close(figures["pad_v"], pad)
+    assert close(figures["supply_v"], 0.4 * pad)
+    assert close(figures["supply_peak_v"], 0.4 * pad + 1)
+    assert close(figures["core_v"], 0.6 * pad)
+
+
+def test_tlp_deck_sets_the_source():
+    deck = tlp.deck(123.4, "header.spice", "cells.spice")
+    assert "pwl(0 0 10n 123.4 110n 123.4 120n 0)" in deck
+    assert ".include header.spice" in deck
+    assert "@" not in deck
+    assert "$ROOT" not in deck
+
+
+POINT = "current_a = 1.4\npad_v = 5.1\nsupply_v = 2.0\nsupply_peak_v = 2.1\ncore_v = 2.9\n"
+
+
+def test_tlp_figures():
+    assert tlp.figures("noise\n" + POINT) == {"current_a": 1.4, "pad_v": 5.1, "supply_v": 2.0,
+                                              "supply_peak_v": 2.1, "core_v": 2.9}
+
+
+@pytest.mark.parametrize("log", [
+    POINT.replace("core_v = 2.9\n", ""),
+    POINT.replace("supply_peak_v = 2.1", "supply_peak_v = nan"),
+    POINT.replace("supply_peak_v = 2.1", "supply_peak_v = "),
+    POINT.replace("current_a = 1.4", "current_a = -1.4"),
+    "doAnalyses: TRAN:  Timestep too small\n",
+])
+def test_tlp_bad_run_fails(log):
+    with pytest.raises(ValueError):
+        tlp.figures(log)
+
+
+# search on a stand-in: 50 ohm source into 1 ohm, supply 1 V + 0.5 ohm
+# times the current, so 4.0 V at 6 A and 306 V
+
+def stand_in(source_v, offset=1.0, slope=0.5):
+    current = source_v / 51
+    return {"source_v": source_v, "current_a": current, "supply_peak_v": offset + slope * current}
+
+
+def test_sweep_stops_past_the_limit():
+    points = tlp.sweep(stand_in)
+    assert [point["supply_peak_v"] > 4.0 for point in points] == [False] * (len(points) - 1) + [True]
+    assert len(points) == 12
+    assert close(points[-1]["source_v"], 5 * 1.5 ** 11)
+
+
+def test_sweep_that_never_reaches_the_limit_fails():
+    with pytest.raises(ValueError):
+        tlp.sweep(stand_in, count=5)
+
+
+@pytest.mark.parametrize("offset,slope,expected", [(1.0, 0.5, 6.0), (3.0, 0.1, 10.0)])
+def test_bisection_finds_the_limit_in_either_order(offset, slope, expected):
+    def simulate(source_v):
+        return stand_in(source_v, offset, slope)
+
+    low, high = simulate(5 * 1.5 ** 10), simulate(1000)
+    forward = tlp.bisect(simulate, low, high)
+    backward = tlp.bisect(simulate, high, low)
+    assert forward == backward
+    assert forward["supply_peak_v"] <= 4.0
+    assert expected * 0.99 <= forward["current_a"] <= expected
+
+
+@pytest.mark.parametrize("first,second", [(100, 200), (400, 800)])
+def test_bisection_without_a_bracket_fails(first, second):
+    with pytest.raises(ValueError):
+        tlp.bisect(stand_in, stand_in(first), stand_in(second))
+
+
+def test_bisection_that_runs_out_of_halvings_fails():
+    with pytest.raises(ValueError):
+        tlp.bisect(stand_in, stand_in(100), stand_in(1000), count=2)
+
+
+# deck measurements on stand-ins
+
+def test_wave_table_on_a_stand_in(tmp_path):
+    deck = f"""* zap_ps_wave on a stand-in
+.subckt detector reference
+bgate gate reference v=0.1*time*1e9
+rgate gate reference 1k
+.ends
+.subckt pad_stand_in reference
+xclamp reference detector
+.ends
+xdut 0 pad_stand_in
+{STAND_IN}
+vtlp source 0 pwl(0 0 10n 76.5 110n 76.5 120n 0)
+rtlp source pad 50
+{controls("zap_ps_wave.sp")}.end
+"""
+    found, log = ngspice(deck, tmp_path)
+    assert close(found["current_a"], 76.5 / 55), log
+    values = run.table((tmp_path / "wave.txt").read_text(),
+                       ("time", "time_ns", "pad_v", "supply_v", "core_v", "gate_v"), run.WAVE_ROWS)
+    assert close(values[120][1], 60)
+    assert close(values[120][2], 76.5 * 5 / 55)
+    assert close(values[40][5], 2.0)
+    assert close(values[-1][1], 150)
+
+
+@pytest.mark.parametrize("source,sign", [("isink pad 0 0.5n", 1), ("isink 0 pad 0.5n", -1)])
+def test_leak_signs_on_a_stand_in(tmp_path, source, sign):
+    deck = f"""* leak_temp on a stand-in: 100 nA from the supply
+vsupply vdd 0 pwl(0 0 1u 1.8)
+rload vdd 0 18meg
+vpad source 0 pwl(0 0 1u 0.9)
+rpad source pad 10k
+{source}
+{controls("leak_temp.sp")}.end
+"""
+    found, log = ngspice(deck, tmp_path)
+    assert close(found["supply_na"], 100), log
+    assert close(found["pad_na"], 0.5)
+    assert close(found["pad_signed_na"], sign * 0.5)
+
+
+def test_pad_cap_sweep_on_a_stand_in(tmp_path):
+    deck = f"""* pad_cap on a stand-in: a junction of 1 pF at zero bias, reverse biased to the supply
+vsupply vdd 0 1.8
+vpad pad 0 dc 0.9 ac 1
+djunction pad vdd junction
+.model junction d is=1e-30 cjo=1p vj=1 m=0.5
+cinput pad 0 0.5p
+vbare bare 0 dc 0.9 ac 1
+cbare bare 0 0.5p
+{controls("pad_cap.sp")}.end
+"""
+    found, log = ngspice(deck, tmp_path)
+    for step in range(run.PAD_STEPS):
+        level = 1.8 * step / 6
+        assert close(found[f"pad_v_{step}"], level, 1e-6) or level == found[f"pad_v_{step}"] == 0, log
+        assert close(found[f"added_pf_{step}"], 1 / math.sqrt(1 + 1.8 - level))
+
+
+@pytest.mark.parametrize("ohms,celsius", [(1e3, 27), (4e3, 85)])
+def test_noise_on_a_stand_in(tmp_path, ohms, celsius):
+    deck = f"""* noise on a stand-in: a resistor and the gate capacitance
+.temp {celsius}
+vpad pad 0 dc 0.9 ac 1
+rseries pad core {ohms}
+cgate core 0 1p
+icore 0 core dc 0 ac 0
+bcelsius celsius 0 v=temper
+{controls("noise.sp")}.end
+"""
+    found, log = ngspice(deck, tmp_path)
+    expected = math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * ohms) * 1e9
+    assert close(found["core_ohm"], ohms), log
+    assert close(found["thermal_nv_rthz"], expected)
+    assert close(found["low_nv_rthz"], expected)
+    assert found["khz_hz"] == 1000
+    text = {name: str(value) for name, value in found.items()}
+    rows = run.noise_rows("tt", text, (tmp_path / "noise.txt").read_text())["noise"]
+    assert len(rows) == 41
+    assert close(rows[-1][1], 1e8)
+
+
+# run logs and signoff sim output
+
+LOG = """Warning: xdut.xguard.xdn:ndiode: IKR too small - model effect disabled!
+supply              =  -2.928400e-08 from=  5.000000e-05 to=  6.000000e-05
+supply_na = 29.284
+pad_na = 0.17813
+pad_signed_na = 0.17813
+"""
+
+
+def test_figures_of_a_run_log():
+    found = run.figures_of(LOG)
+    assert run.figure(found, "supply_na") == 29.284
+    assert run.figure(found, "pad_signed_na") == 0.17813
+    assert "supply" not in found
+
+
+@pytest.mark.parametrize("log,name", [
+    (LOG.replace("supply_na = 29.284", "supply_na = nan"), "supply_na"),
+    (LOG.replace("pad_na = 0.17813", "pad_na = "), "pad_na"),
+    (LOG.replace("pad_na = 0.17813\n", ""), "pad_na"),
+])
+def test_garbled_or_missing_figure_fails(log, name):
+    with pytest.raises(ValueError):
+        run.figure(run.figures_of(log), name)
+
+
+OUTPUT = """leak_temp tt temp=85.0: supply=-2.9284e-08, supply_na=29.284, pad_na=0.17813
+Not a sign-off. Schematic of primary_diodes, secondary_guard; runs in build/signoff/records.sim.leak_temp/spec
+"""
+
+
+def test_schematic_cells():
+    assert run.schematic_cells(OUTPUT) == {"primary_diodes", "secondary_guard"}
+
+
+def test_missing_schematic_line_fails():
+    with pytest.raises(ValueError):
+        run.schematic_cells("leak_temp tt: supply_na=1\n")
+
+
+def test_leak_rows_in_temperature_order():
+    found = {temp: run.figures_of(LOG.replace("29.284", str(temp + 100))) for temp in reversed(run.LEAK_TEMPS)}
+    rows, figures = run.rows_of("leak_temp", "ff_hot", found, "")
+    assert [row[1] for row in rows["leak_temp"]] == [-20, 0, 27, 50, 85]
+    assert rows["leak_temp"][0] == ["ff_hot", -20, 80.0, 0.17813, 0.17813]
+    assert figures == {"supply_na": 185.0, "pad_na": 0.17813}
+
+
+def test_leak_needs_every_temperature():
+    found = {temp: run.figures_of(LOG) for temp in run.LEAK_TEMPS if temp != 50}
+    with pytest.raises(ValueError):
+        run.leak_rows("tt", found)
+
+
+def test_tlp_rows():
+    figures = {"max_current_a": "4.1", "max_source_v": "210", "max_supply_peak_v": "3.98"}
+    for number in (1, 2):
+        figures |= {f"{name}_{number}": str(number) for name in run.COLUMNS["tlp_iv"][1:]}
+    rows = run.tlp_rows("tt", figures)
+    assert rows["tlp_iv"] == [["tt", 1, 1, 1, 1, 1, 1], ["tt", 2, 2, 2, 2, 2, 2]]
+    assert rows["tlp_max"] == [["tt", 4.1, 210, 3.98]]
+    del figures["core_v_2"]
+    with pytest.raises(ValueError):
+        run.tlp_rows("tt", figures)
+
+
+# tables written by wrdata
+
+def wave_text(step=0.5):
+    lines = [" time time_ns pad_v supply_v core_v gate_v"]
+    lines += [f" {index * step * 1e-9:e} {index * step:e} 1 2 3 4" for index in range(run.WAVE_ROWS)]
+    return "\n".join(lines) + "\n"
+
+
+def test_wave_rows():
+    rows = run.wave_rows("tt", {}, wave_text())["zap_ps_wave"]
+    assert rows[2] == ["tt", 1.0, 1.0, 2.0, 3.0, 4.0]
+
+
+@pytest.mark.parametrize("text", [
+    wave_text(step=1.0),
+    wave_text().replace("supply_v", "supply"),
+    "\n".join(wave_text().splitlines()[:-1]),
+    wave_text().replace(" 1 2 3 4\n", " 1 2 3 x\n", 1),
+    "",
+])
+def test_bad_wave_table_fails(text):
+    with pytest.raises(ValueError):
+        run.wave_rows("tt", {}, text)
+
+
+def noise_text(density):
+    lines = [" frequency core_nv_rthz"]
+    lines += [f" {10 ** (index / 5):e} {density:e}" for index in range(run.NOISE_POINTS)]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("density,thermal", [(8.14, 4.07), (4.07, 8.14)])
+def test_noise_off_the_thermal_floor_fails(density, thermal):
+    figures = {"low_nv_rthz": str(density), "thermal_nv_rthz": str(thermal)}
+    with pytest.raises(ValueError):
+        run.noise_rows("tt", figures, noise_text(density))
+
+
+# a failed call
+
+def test_failed_call_is_logged_and_counted(tmp_path, monkeypatch):
+    def signoff(argv, **options):
+        return subprocess.CompletedProcess(argv, 1, "noise tt: ngspice: Error: no such plot\n", "")
+
+    monkeypatch.setattr(run.subprocess, "run", signoff)
+    (tmp_path / "logs").mkdir()
+    runner = run.Runner("records/records.toml", tmp_path)
+    runner.run(run.RECORDS[-1])
+    assert runner.failures == [("noise", "tt"), ("noise", "ss_hot")]
+    lines = (tmp_path / "records.log").read_text().splitlines()
+    assert lines[0].startswith("noise tt: run failed after") and "signoff sim exited 1" in lines[0]
+    assert "no such plot" in (tmp_path / "logs" / "noise.tt.log").read_text()
+    assert run.summary(runner.figures, "x").count("run failed") == 15
+
+
+def test_schematic_drawn_block_fails(tmp_path, monkeypatch):
+    output = OUTPUT.replace("secondary_guard;", "secondary_guard, clamp_unit;")
+
+    def signoff(argv, **options):
+        return subprocess.CompletedProcess(argv, 0, output, "")
+
+    monkeypatch.setattr(run.subprocess, "run", signoff)
+    (tmp_path / "logs").mkdir()
+    runner = run.Runner("records/records.toml", tmp_path)
+    runner.run_corner(run.RECORDS[2], "tt")
+    assert runner.failures == [("leak_temp", "tt")]
+    assert "clamp_unit" in (tmp_path / "records.log").read_text()
+
+
+# summary
+
+def test_summary_marks_a_failed_run():
+    figures = {("tlp", "tt"): {"max_current_a": 4.123456}, ("pad_cap", "ss_hot"): {"added_pf_3": 1.0433}}
+    lines = run.summary(figures, "Generated by make records").splitlines()
+    assert lines[0] == "# Generated by make records"
+    assert lines[1] == "figure,corner,value,unit"
+    assert "tlp_max_current,tt,4.1235,A" in lines
+    assert "tlp_max_current,ss_hot,run failed,A" in lines
+    assert "added_capacitance_half_supply,ss_hot,1.0433,pF" in lines
+    assert "core_noise_1khz,tt,run failed,nV/rtHz" in lines

@@ -28,13 +28,16 @@ keeps the supply low.
 
 ## Results
 
-The detector, the inverter and the clamp unit are drawn, and every row is
+The datasheet, `doc/datasheet.rst`, gives every row with its minimum,
+typical and maximum over the corners, the six stress modes, the protection
+capacity, the model at each corner and the main curves. The table below is
+its summary. The detector, the inverter and the clamp unit are drawn, and every row is
 simulated on their extracted netlists (capacitance only), with the primary
 diodes, the guard and the rails between blocks as schematic with estimated
 wire loads. The columns come from `make corners` on the extracted core and
 `make corners VIEW=schematic` on the schematic, which run `signoff sim` on
 every bench at every corner. `signoff run signoff/ain_pad.toml` judged the
-same extracted netlists and met every row but the model's. The corners are
+same extracted netlists and met every row. The corners are
 those of the lock: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 -20 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -20 C).
 
@@ -52,9 +55,10 @@ those of the lock: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
 | Supply leakage, 1.98 V, 85 C, ff (`leak`) | at most 20 uA | | 92.7 nA, ff_hot | 92.2 nA, ff_hot | met |
 | Pad leakage, 1.98 V, 85 C (`leak`) | at most 1 nA | 0.18 nA | 0.18 nA, every corner | 0.18 nA | met |
 | Worst supply over six modes (`modes`) | at most 4.0 V | 2.13 V | 2.34 V, ss_hot | 2.34 V, ss_hot | met |
-| Model against transistors | at most 10 % | | | | not built |
+| Model against transistors (`model`, every corner in the datasheet) | at most 10 % | 0.06 % | 0.26 %, ss_cold (`make model`) | | met |
 | Supply, 1.2 ns TLP (`zap_fast`, stretch) | at most 5.0 V | 3.68 V | 3.88 V, ss_hot | 3.78 V, ss_hot | printed |
 | Added pad capacitance (`pad_cap`, stretch) | at most 1.5 pF | 0.90 pF | 1.04 pF, ss_hot | 1.04 pF, ss_hot | printed |
+| Largest TLP current at a 4.0 V supply (`make records`, datasheet) | | 3.79 A | 3.56 A, ff_hot | | recorded |
 
 Each drawn block has its own row in its own configuration, loaded by its
 next stage, from `signoff run signoff/CELL.toml` (extracted) and
@@ -66,7 +70,10 @@ next stage, from `signoff run signoff/CELL.toml` (extracted) and
 | Supply in the first 2 ns, drawn inverter (`edge`) | at most 3.0 V | 1.64 V, ss_cold | 1.64 V, ss_cold | pass |
 | Clamp unit drop at 150 mA (`drop`) | at most 2.5 V | 2.08 V, ss_hot | 2.08 V, ss_hot | pass |
 
-Every zap run delivered at least 1.41 A. The supply of each stress mode at
+Every zap run delivered at least 1.41 A. Beyond the rated pulse, the supply
+reaches 4.0 V at 3.79 A at tt and 3.56 A at ff_hot, and the input gate
+reaches 4.5 V a little earlier, at 3.50 A and 3.45 A (`make records`,
+extracted core). The supply of each stress mode at
 tt (extracted) is 2.08 V (pad positive to ground), 0.20 V (pad negative to
 ground), 0.42 V (pad positive to supply), 2.08 V (pad negative to supply),
 2.13 V (supply positive) and 1.39 V (supply negative, a magnitude). The same
@@ -74,9 +81,9 @@ blocks' rows at eight crossings of the ranges (slow and cold at 1.98 V, fast
 and hot at 1.62 V, passives against transistors, typical at both
 temperature ends) are in `doc/crossings.rst`, and all of them are met.
 
-`signoff run signoff/ain_pad.toml` ends in SIGNOFF OPEN, because the model
-and its row are not built yet, as `signoff/pending` lists. The three drawn
-blocks' configurations end in SIGNOFF PASS. The kit's stress model (length
+`signoff run` ends in SIGNOFF PASS on every configuration in `signoff/`
+(`ain_pad`, `rc_detector`, `trigger_inverter` and `clamp_unit`), with the
+three planted faults caught, and `signoff/pending` is empty. The kit's stress model (length
 of diffusion) is not included in any figure, because Magic does not extract
 `sa`, `sb` and `sd`. The design notes estimate it at 5% to 11% less leakage
 and drive.
@@ -103,6 +110,20 @@ loads, are computed in comments in `cells/`. The design review is in
 `doc/design_review.rst` and the failures met on the way, with their fixes,
 in `doc/design_notes.rst`.
 
+## Model
+
+`model/` is a Python model of the pad (numpy and scipy) whose equations are
+listed in the datasheet: an alpha-power law for the clamp with its gate on
+its drain, a Shockley law for the upper pad diode, the lower diode's reverse
+knee, the rail and well lumps, the TLP source, the junctions' leakage
+against temperature, their C-V, and the series resistor's 4kTR noise. The
+`model` bench (`benches/fit_model.py`) simulates the blocks at the corner
+that `signoff` sets, fits the model, predicts the supply under the rated
+pulse, and compares it with the whole-cell `zap_ps` transient of the same
+corner in `clamp_error_pct`. It reads the clamp width from the netlist that
+it simulates, so units dropped from `rail_clamp` move its figure. The fits
+and the netlist reading are tested in `tests/test_model.py`.
+
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the chip
@@ -120,14 +141,20 @@ corner (six runs of about 7 s). While designing, `make bench BENCH=hold
 CORNER=ff_cold` runs one bench at one corner, `make corners` (or
 `make corners VIEW=schematic`) runs every bench at every corner into
 `build/corners/`, `make crossings` writes `doc/crossings.rst`, and
-`make layout` writes `build/layout/CELL.gds`.
+`make layout` writes `build/layout/CELL.gds`. The datasheet's records run
+outside CI: `make model` runs the model bench at every corner into
+`build/model/`, `make records` runs the transistor points of the curves
+(`records/`, about 7 minutes) and writes `records/summary.csv`, and after
+`make test`, `make datasheet` draws the curves and the core and fills the
+datasheet's tables.
 
 The benches are plain ngspice decks in `benches/`, except `modes`, which runs
 the six stress modes as six ngspice runs of one cell (`benches/modes.py`).
 Our own measurement code (the TLP current gate, the worst over the modes,
 the hold time, the edge window, the detector's time constant, the unit's
-drop, the current and leakage scaling) is tested in `tests/` on stand-in
-circuits with known answers.
+drop, the current and leakage scaling, the model's fits) is tested in
+`tests/` on stand-in circuits with known answers, and the records' and the
+datasheet's readers in `records/` and `doc/`.
 
 The figures above are simulations of the extracted core unless a column says
 schematic. A sign-off run prints SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL
