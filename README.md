@@ -82,11 +82,20 @@ and hot at 1.62 V, passives against transistors, typical at both
 temperature ends) are in `doc/crossings.rst`, and all of them are met.
 
 `signoff run` ends in SIGNOFF PASS on every configuration in `signoff/`
-(`ain_pad`, `rc_detector`, `trigger_inverter` and `clamp_unit`), with the
-three planted faults caught, and `signoff/pending` is empty. The kit's stress model (length
-of diffusion) is not included in any figure, because Magic does not extract
-`sa`, `sb` and `sd`. The design notes estimate it at 5% to 11% less leakage
-and drive.
+(`ain_pad`, `rc_detector`, `trigger_inverter` and `clamp_unit`), and
+`signoff/pending` is empty. The three planted faults are caught: the
+reversed guard diode by the pad leakage row, the clamp units gated from TRIG
+by the supply leakage row and by the model's width test, which prints the
+model's supply moving from 2.085 V to 3.014 V, and the drain vias left out
+of the clamp unit by LVS. The release
+run, `signoff run signoff/ain_pad.toml --release`, ended with this line
+(1 min 59 s on 8 cores):
+
+    SIGNOFF PASS ain_pad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The kit's stress model (length of diffusion) is not included in any
+figure, because Magic does not extract `sa`, `sb` and `sd`. The design
+notes estimate it at 5% to 11% less leakage and drive.
 
 ## Blocks
 
