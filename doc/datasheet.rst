@@ -53,8 +53,9 @@ Operating conditions
 --------------------
 
 The cell is specified for a supply of 1.62 to 1.98 V, a temperature of -20
-to 85 C, and a pad voltage between the rails. Every figure below was
-simulated at the five corners of the specification.
+to 85 C, and a pad voltage between the rails. The characteristics and the
+model were simulated at the five corners of the specification, and the
+curves at typical and at the corners named on them.
 
 .. list-table::
    :header-rows: 1

@@ -144,7 +144,8 @@ installed by the Makefile.
     make test       # own measurement tests, then signoff run on every configuration
 
 `.ci/run` installs what it uses and calls `make test`. In a clean clone on
-8 cores it took 1 min 52 s and 2 min 14 s in two runs. One whole `signoff run signoff/ain_pad.toml` takes
+8 cores it took 2 min 7 s with 159 tests, including the `model` bench (about
+12 s a corner). One whole `signoff run signoff/ain_pad.toml` takes
 about 1 min 45 s on 8 cores, and `modes`, the longest bench, about 44 s a
 corner (six runs of about 7 s). While designing, `make bench BENCH=hold
 CORNER=ff_cold` runs one bench at one corner, `make corners` (or
