@@ -309,18 +309,17 @@ Protection capacity
 -------------------
 
 Pads are compared by the largest TLP current they carry before the
-protected supply reaches 4.0 V. Below, the transistor figures come from
+protected supply reaches 4.0 V. The transistor figures below come from
 ``make records``, which raises the TLP source until the supply's peak
-reaches 4.0 V, and the model's figure from ``make model``. ss_hot is the
-worst corner for the supply at the rated pulse. Near 3.6 A the pad reaches
-10 to 11 V, where the lower pad diode breaks down and takes part of the
-pulse straight to ground. Its knee at 1 mA is lowest at the slow corners
-(9.9 V at ss_hot against 11.5 V at tt and 13.7 V at ff_hot), so at ss_hot
-the largest current comes out a little higher than at tt. Note also that
-the input gate reaches its own 4.5 V limit a little before the supply
-reaches 4.0 V. Note that these currents lie beyond the 1.33 A that the cell is
-specified for, where neither the clamp's metal nor the diodes have been
-checked for damage.
+reaches 4.0 V, and the model's from ``make model``. ff_hot gives the lowest
+current. Near 3.6 A the pad reaches 10 to 11 V, where the lower pad diode
+breaks down and takes part of the pulse straight to ground. Its knee at
+1 mA is lowest at the slow corners (9.9 V at ss_hot against 11.5 V at tt and
+13.7 V at ff_hot), so ss_hot, the worst corner at the rated pulse, comes out
+a little above tt here. The input gate reaches its own 4.5 V limit a little
+before the supply reaches 4.0 V, as the last column shows. These currents
+lie beyond the 1.33 A that the cell is specified for, where neither the
+clamp's metal nor the diodes have been checked for damage.
 
 .. generated capacity
 
