@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 DRAWN := rc_detector trigger_inverter clamp_unit
 SETUP := build/setup.done
 
-.PHONY: all setup signoff test unit bench corners crossings layout model clean
+.PHONY: all setup signoff test unit bench corners crossings layout model records datasheet clean
 
 all: signoff
 
@@ -97,7 +97,6 @@ crossings: $(SETUP) layout
 # run here.
 DATASHEET_BUILD ?= build
 
-.PHONY: datasheet
 datasheet: $(SETUP) layout
 	$(PYTHON) doc/figures.py $(DATASHEET_BUILD) doc
 	$(KLAYOUT_PYTHON) layout/pictures.py core
@@ -108,6 +107,5 @@ datasheet: $(SETUP) layout
 # the ngspice runs at once, because the machine is shared.
 RECORDS_JOBS ?= 3
 
-.PHONY: records
 records: $(SETUP) layout
 	$(PYTHON) records/run.py --jobs $(RECORDS_JOBS)

@@ -3,7 +3,6 @@
 import csv
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import spice_run  # noqa: E402
 from model import equations, fit, netlist  # noqa: E402
 
 SUPPLY_LIMIT_V = 4.0
@@ -22,12 +22,9 @@ FIGURE = re.compile(r"^(\w+) = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$")
 
 
 def diode_fixes(*blocks):
-    """The kit's diode models altered as the whole-cell benches alter them (benches/kit_diodes.inc)."""
-    lines = [".control"]
-    for block in blocks:
-        lines += [f"altermod {block}.xup:pdiode rs=0", f"altermod {block}.xdn:ndiode rs=0",
-                  f"altermod {block}.xdn:ndiode php=10"]
-    return "\n".join(lines + [".endc", ""])
+    """The kit's diode models altered as in every whole-cell bench, ahead of the analysis."""
+    return (f".control\nset diode_blocks = ( {' '.join(blocks)} )\n.endc\n"
+            f".include {ROOT / 'benches' / 'kit_diodes.inc'}\n")
 
 
 CLAMP_IV = """* clamp unit, gate on drain
@@ -113,21 +110,13 @@ wrdata noise.txt onoise_spectrum
 """
 
 
-def run(name, body, work, header, cells, includes=()):
-    """One ngspice run in its own folder; its log, or an error when it fails."""
+def run(name, body, work, header, cells):
+    """One ngspice run in its own folder; its folder and log, or an error when it fails."""
     folder = work / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-                                       "set wr_singlescale\nset wr_vecnames\n")
-    lines = [f"* model: {name}", f".include {header}", f".include {cells}"]
-    lines += [f".include {path}" for path in includes]
-    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n" + body + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, ROOT=str(ROOT)))
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"{name}: ngspice failed, see {folder}/run.log")
+    text = f"* model: {name}\n.include {header}\n.include {cells}\n{body}\n.end\n"
+    log = spice_run.run(folder, name, text, init=("set wr_singlescale", "set wr_vecnames"))
+    if re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise RuntimeError(f"{name}: ngspice printed an error, see {folder}/run.log")
     if re.search(r"transient op|gmin stepping failed|source stepping failed", log, re.IGNORECASE):
         raise RuntimeError(f"{name}: operating point did not converge, see {folder}/run.log")
     return folder, log

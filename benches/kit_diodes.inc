@@ -12,18 +12,14 @@
 * -12 V to +1 V and puts the broken branch out of reach.
 *
 * altermod applies only the first parameter it is given, so each change has
-* its own line. Every bench names its cell instances in $duts before this.
+* its own line. Every deck names its instances of primary_diodes and
+* secondary_guard in $diode_blocks before this, and runs its analysis after.
 .control
-set primary_up = .xprimary.xup:pdiode
-set primary_dn = .xprimary.xdn:ndiode
-set guard_up = .xguard.xup:pdiode
-set guard_dn = .xguard.xdn:ndiode
-foreach dut $duts
-  altermod $dut$primary_up rs=0
-  altermod $dut$primary_dn rs=0
-  altermod $dut$primary_dn php=10
-  altermod $dut$guard_up rs=0
-  altermod $dut$guard_dn rs=0
-  altermod $dut$guard_dn php=10
+set up_model = .xup:pdiode
+set down_model = .xdn:ndiode
+foreach block $diode_blocks
+  altermod $block$up_model rs=0
+  altermod $block$down_model rs=0
+  altermod $block$down_model php=10
 end
 .endc

@@ -16,7 +16,7 @@ vtie @GROUNDED@ 0 0
 @FLOATING@
 
 .control
-set duts = ( xdut )
+set diode_blocks = ( xdut.xprimary xdut.xguard )
 .endc
 .include @ROOT@/benches/kit_diodes.inc
 

@@ -2,8 +2,9 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
+
+import spice_run
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "mode.sp"
@@ -59,15 +60,7 @@ def worst(results):
 
 
 def simulate(mode, folder, header, netlist):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "mode.sp").write_text(deck(mode, header, netlist))
-    run = subprocess.run(["ngspice", "-b", "mode.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0:
-        raise RuntimeError(f"mode {mode}: ngspice exited {run.returncode}, see {folder}/run.log")
-    return figures(log)
+    return figures(spice_run.run(folder, "mode", deck(mode, header, netlist)))
 
 
 def main():

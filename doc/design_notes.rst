@@ -204,8 +204,25 @@ Cause: the deck's ``altermod`` block came after its analysis block, so the
 analysis ran with the kit's 1e-12 ohm diode series resistance, whose internal
 node turns nanoamps into rounding noise (see the first note).
 
-Fix: the model bench writes the diode changes ahead of every analysis, as
-``benches/kit_diodes.inc`` does in the whole-cell benches.
+Fix: the model bench includes ``benches/kit_diodes.inc`` ahead of every
+analysis, as the whole-cell benches do. That file now takes the instances of
+``primary_diodes`` and ``secondary_guard`` in ``$diode_blocks``, so the bare
+blocks of the model's decks and the cells of the whole-cell benches share one
+list of changes.
+
+Variable names with a dot
+-------------------------
+
+The first version of that list wrote ``altermod $block.xup:pdiode rs=0``, and
+every deck that included it printed "block.xup: no such variable", left the
+kit's diodes unaltered and, in ``zap_ps``, stalled.
+
+Cause: ngspice takes ``$block.xup`` as one variable name.
+
+Fix: the model's suffix sits in a variable of its own, ``$block$up_model``,
+as the earlier version did with ``$dut$primary_up``. ``showmod`` confirms rs
+= 0 and php = 10 on the lower diode, and ``zap_ps``, ``zap_fast``, ``modes``
+and ``model`` give the same figures at tt as before.
 
 A loop variable named temp
 --------------------------

@@ -13,8 +13,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib import ticker  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from modes import RATED_A as RATED_CURRENT  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "ain_pad.limits.toml"
-RATED_CURRENT = 1.33
 SIZE = (6.4, 4.2)
 DPI = 100
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
@@ -176,15 +179,21 @@ def save(fig, axes, path, **legend):
     plt.close(fig)
 
 
+def model_and_points(axes, data, key, corners, x, y, prefix=""):
+    """The model's curve and the transistor points of one figure, a colour a corner."""
+    for corner in corners:
+        colour = COLOURS[corner]
+        axes.plot(*curve(data["model"][key][corner], x, y), color=colour, linewidth=1.4,
+                  label=f"{prefix}model, {corner}")
+        points = data["records"][key][corner]
+        axes.plot(points[x], points[y], "o", color=colour, markersize=4, label=f"{prefix}transistors, {corner}")
+
+
 def draw_tlp_iv(data, path):
     fig, axes = figure()
+    model_and_points(axes, data, "tlp_iv", TLP_CORNERS, "supply_v", "current_a")
     for corner in TLP_CORNERS:
         colour = COLOURS[corner]
-        axes.plot(*curve(data["model"]["tlp_iv"][corner], "supply_v", "current_a"),
-                  color=colour, linewidth=1.4, label=f"model, {corner}")
-        points = data["records"]["tlp_iv"][corner]
-        axes.plot(points["supply_v"], points["current_a"], "o", color=colour, markersize=4,
-                  label=f"transistors, {corner}")
         highest = data["records"]["tlp_max"][corner]
         axes.plot(highest["supply_peak_v"], highest["max_current_a"], "D", color=colour,
                   markerfacecolor="none", markersize=6, label=f"transistors, maximum current, {corner}")
@@ -230,14 +239,10 @@ def draw_leakage(data, path):
     # The model covers the pad diodes only; the supply's subthreshold leakage
     # is drawn from transistors alone, joined by a thin dotted line.
     fig, axes = figure()
+    model_and_points(axes, data, "leak", LEAK_CORNERS, "temp_c", "pad_na", prefix="pad, ")
     for corner in LEAK_CORNERS:
-        colour = COLOURS[corner]
-        axes.plot(*curve(data["model"]["leak"][corner], "temp_c", "pad_na"), color=colour,
-                  linewidth=1.3, label=f"pad, model, {corner}")
         points = data["records"]["leak"][corner]
-        axes.plot(points["temp_c"], points["pad_na"], "o", color=colour, markersize=4,
-                  label=f"pad, transistors, {corner}")
-        axes.plot(points["temp_c"], points["supply_na"], "s:", color=colour, markersize=4,
+        axes.plot(points["temp_c"], points["supply_na"], "s:", color=COLOURS[corner], markersize=4,
                   linewidth=0.8, label=f"supply, transistors, {corner}")
     axes.set_yscale("log")
     axes.set_xlabel("temperature (\u00b0C)")
@@ -248,13 +253,7 @@ def draw_leakage(data, path):
 
 def draw_pad_cap(data, path):
     fig, axes = figure()
-    for corner in CORNERS:
-        colour = COLOURS[corner]
-        axes.plot(*curve(data["model"]["pad_cap"][corner], "pad_v", "added_pf"), color=colour,
-                  linewidth=1.4, label=f"model, {corner}")
-        points = data["records"]["pad_cap"][corner]
-        axes.plot(points["pad_v"], points["added_pf"], "o", color=colour, markersize=4,
-                  label=f"transistors, {corner}")
+    model_and_points(axes, data, "pad_cap", CORNERS, "pad_v", "added_pf")
     axes.set_xlabel("pad voltage (V)")
     axes.set_ylabel("added pad capacitance (pF)")
     axes.set_title("Added pad capacitance", fontsize=10)
@@ -264,13 +263,7 @@ def draw_pad_cap(data, path):
 
 def draw_noise(data, path):
     fig, axes = figure()
-    for corner in CORNERS:
-        colour = COLOURS[corner]
-        axes.plot(*curve(data["model"]["noise"][corner], "freq_hz", "core_nv_rthz"), color=colour,
-                  linewidth=1.4, label=f"model, {corner}")
-        points = data["records"]["noise"][corner]
-        axes.plot(points["freq_hz"], points["core_nv_rthz"], "o", color=colour, markersize=4,
-                  label=f"transistors, {corner}")
+    model_and_points(axes, data, "noise", CORNERS, "freq_hz", "core_nv_rthz")
     axes.set_xscale("log")
     axes.set_yscale("log")
     axes.grid(True, which="minor", color="0.95", linewidth=0.4)

@@ -7,6 +7,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from modes import MODES  # noqa: E402
+
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 LIMITS = ROOT / "signoff" / "ain_pad.limits.toml"
 SUMMARY = ROOT / "records" / "summary.csv"
@@ -15,14 +19,14 @@ BLOCKS = {
     "trigger_inverter": "Supply in the first 2 ns of the TLP, drawn inverter",
     "clamp_unit": "Clamp unit drop at 150 mA, gate on drain",
 }
-# mode: stressed pin and sign, grounded pin, path
-MODES = {
-    "ps": ("PAD +", "VSS", "D_up, rails, clamp"),
-    "ns": ("PAD -", "VSS", "D_dn"),
-    "pd": ("PAD +", "VDD", "D_up"),
-    "nd": ("PAD -", "VDD", "clamp, then D_dn"),
-    "dsp": ("VDD +", "VSS", "clamp"),
-    "dsn": ("VDD -", "VSS", "clamp drain junctions"),
+# each stress mode's current path; its pins come from the modes bench
+PATHS = {
+    "ps": "D_up, rails, clamp",
+    "ns": "D_dn",
+    "pd": "D_up",
+    "nd": "clamp, then D_dn",
+    "dsp": "clamp",
+    "dsn": "clamp drain junctions",
 }
 SCALED = {"mA": ("uA", 1e3)}
 
@@ -164,10 +168,11 @@ def blocks(build):
 
 def modes(supplies, corners):
     rows = []
-    for mode, (stressed, grounded, path) in MODES.items():
+    for mode, (stressed, sign, grounded) in MODES.items():
         worst = max((supplies[(mode, corner)], corner) for corner in corners)
-        rows.append([mode.upper() if len(mode) == 2 else {"dsp": "DS+", "dsn": "DS-"}[mode], stressed, grounded,
-                     path, f"{supplies[(mode, 'tt')]:.2f} V", f"{worst[0]:.2f} V, {worst[1]}"])
+        name = mode.upper() if len(mode) == 2 else "DS" + ("-" if mode.endswith("n") else "+")
+        rows.append([name, f"{stressed.upper()} {sign or '+'}", grounded.upper(), PATHS[mode],
+                     f"{supplies[(mode, 'tt')]:.2f} V", f"{worst[0]:.2f} V, {worst[1]}"])
     return table(["Mode", "Stressed", "Grounded", "Path", "Supply, tt", "Supply, worst"], rows)
 
 

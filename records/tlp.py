@@ -2,10 +2,14 @@
 
 import os
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice_run  # noqa: E402
+
 TEMPLATE = ROOT / "records" / "tlp.sp"
 PAD_UNDER_TEST = ROOT / "benches" / "pad_under_test.inc"
 
@@ -85,15 +89,7 @@ def bisect(simulate, first, second, limit=SUPPLY_LIMIT_V, tolerance=CURRENT_TOLE
 
 
 def simulate(source_v, work, header, netlist):
-    folder = work / f"source_{source_v:.4f}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / "tlp.sp").write_text(deck(source_v, header, netlist))
-    run = subprocess.run(["ngspice", "-b", "tlp.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0:
-        raise RuntimeError(f"{source_v:.4g} V: ngspice exited {run.returncode}, see {folder}/run.log")
+    log = spice_run.run(work / f"source_{source_v:.4f}", "tlp", deck(source_v, header, netlist))
     return {"source_v": source_v, **figures(log)}
 
 
