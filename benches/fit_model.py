@@ -21,10 +21,9 @@ DIODE_FIT_FROM_A = 0.01
 FIGURE = re.compile(r"^(\w+) = ([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\s*$")
 
 
-def diode_fixes(*blocks):
+def diode_fixes():
     """The kit's diode models altered as in every whole-cell bench, ahead of the analysis."""
-    return (f".control\nset diode_blocks = ( {' '.join(blocks)} )\n.endc\n"
-            f".include {ROOT / 'benches' / 'kit_diodes.inc'}\n")
+    return f".include {ROOT / 'benches' / 'kit_diodes.inc'}\n"
 
 
 CLAMP_IV = """* clamp unit, gate on drain
@@ -238,30 +237,30 @@ def main():
     voltage, current = table(folder / "clamp_iv.txt", 2)
     clamp = fit.clamp(voltage, current, unit_um, CLAMP_FIT_FROM_A)
 
-    folder, _ = run("diode_iv", diode_fixes("xprimary") + DIODE_IV, work, header, cells)
+    folder, _ = run("diode_iv", diode_fixes() + DIODE_IV, work, header, cells)
     forward_a, forward_v = table(folder / "diode_iv.txt", 2)
     used = forward_a >= DIODE_FIT_FROM_A
     diode = fit.diode(forward_a[used], forward_v[used], temp_c)
 
-    folder, _ = run("breakdown", diode_fixes("xprimary") + BREAKDOWN, work, header, cells)
+    folder, _ = run("breakdown", diode_fixes() + BREAKDOWN, work, header, cells)
     reverse_a, reverse_v = table(folder / "breakdown.txt", 2)
     knee = fit.breakdown(reverse_a, reverse_v)
 
     well_ohm, down_ohm, rail_ohm = rails(work, header, cells)
 
     body = LEAKAGE.format(vdd=vdd, half=vdd / 2, temps=" ".join(str(t) for t in LEAKAGE_TEMPS))
-    _, log = run("leakage", diode_fixes("xprimary", "xguard") + body, work, header, cells)
+    _, log = run("leakage", diode_fixes() + body, work, header, cells)
     temps, up, down = echoed(log, "leak", 3)
     leak_up = fit.leakage(temps, np.abs(up))
     leak_down = fit.leakage(temps, np.abs(down))
 
-    _, log = run("cv", diode_fixes("xprimary", "xguard") + CV, work, header, cells)
+    _, log = run("cv", diode_fixes() + CV, work, header, cells)
     levels, cap_up, cap_down = echoed(log, "cv", 3)
     junction_up = fit.junction(5.0 - levels, cap_up)
     junction_down = fit.junction(levels, cap_down)
     wire = netlist.wire_cap((ROOT / "cells" / "ain_pad.spice").read_text(), "ain_pad", ["pad", "core"])
 
-    folder, log = run("noise", diode_fixes("xguard") + NOISE.format(vdd=vdd, half=vdd / 2), work, header, cells)
+    folder, log = run("noise", diode_fixes() + NOISE.format(vdd=vdd, half=vdd / 2), work, header, cells)
     if "Using SPARSE" not in log:
         raise RuntimeError("noise did not run on the sparse solver")
     freq_hz, density = table(folder / "noise.txt", 2)

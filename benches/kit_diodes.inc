@@ -1,6 +1,6 @@
 * kit diode workarounds
-* The kit's 5 V diodes carry a series resistance of about 1e-12 ohm, whose
-* 1e11 S internal node turns pA and nA node currents into rounding noise and
+* The kit's 5 V diodes carry a series resistance of 0.6 to 1 nohm, whose
+* 1e9 S internal node turns pA and nA node currents into rounding noise and
 * stalls the time step where a lump sits in series. We set it to zero, which
 * removes the internal node and changes no voltage we can resolve.
 *
@@ -11,15 +11,24 @@
 * is flat, so we raise php to 10 V, which keeps the capacitance within 1% from
 * -12 V to +1 V and puts the broken branch out of reach.
 *
-* altermod applies only the first parameter it is given, so each change has
-* its own line. Every deck names its instances of primary_diodes and
-* secondary_guard in $diode_blocks before this, and runs its analysis after.
+* An extracted block renumbers its devices, and a diode left out of the
+* changes would run silently with the kit's values, so no instance path is
+* typed here. benches/kit_diodes.py takes every kit 5 V diode from ngspice's
+* own expanded listing and writes the altermod lines, and then compares the
+* values that ngspice reports in effect with the diodes of its inventory. The
+* run stops unless the two counts agree. Include this after the circuit and
+* before the first analysis.
 .control
-set up_model = .xup:pdiode
-set down_model = .xdn:ndiode
-foreach block $diode_blocks
-  altermod $block$up_model rs=0
-  altermod $block$down_model rs=0
-  altermod $block$down_model php=10
+listing e > kit_diodes.listing
+inventory > kit_diodes.inventory
+shell python3 $ROOT/benches/kit_diodes.py changes kit_diodes.listing kit_diodes.changes
+source kit_diodes.changes
+
+let kit_diodes_checked = 0
+shell python3 $ROOT/benches/kit_diodes.py check kit_diodes.listing kit_diodes.inventory kit_diodes.values kit_diodes.check
+source kit_diodes.check
+if kit_diodes_checked = 0
+  echo "Error: the kit diode changes were not confirmed"
+  quit 1
 end
 .endc

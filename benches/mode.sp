@@ -15,9 +15,6 @@ vtie @GROUNDED@ 0 0
 * unstressed pin on the tester
 @FLOATING@
 
-.control
-set diode_blocks = ( xdut.xprimary xdut.xguard )
-.endc
 .include @ROOT@/benches/kit_diodes.inc
 
 .control

@@ -7,7 +7,4 @@ xdut pad core vdd 0 ain_pad
 * gate load only: drain, source and body on VDD
 xinput vdd core vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=20 as=20 pd=41 ps=41
 
-.control
-set diode_blocks = ( xdut.xprimary xdut.xguard )
-.endc
 .include $ROOT/benches/kit_diodes.inc

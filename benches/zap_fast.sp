@@ -16,9 +16,6 @@ rfloat_ds pad_ds 0 1g
 vtlp_ds source_ds 0 pwl(0 0 0.1n 76.5 1.3n 76.5 1.4n 0)
 rtlp_ds source_ds vdd_ds 50
 
-.control
-set diode_blocks = ( xps.xprimary xps.xguard xds.xprimary xds.xguard )
-.endc
 .include $ROOT/benches/kit_diodes.inc
 
 .control
