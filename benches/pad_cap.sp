@@ -1,4 +1,4 @@
-* pad_cap: capacitance the cell adds to the pad, at 1 MHz
+* pad_cap: capacitance the cell adds to the pad at 1 MHz, from 0 V to the supply
 .include $ROOT/benches/pad_under_test.inc
 
 vpad pad 0 dc {vdd/2} ac 1
@@ -10,11 +10,23 @@ vbare bare 0 dc {vdd/2} ac 1
 vsupply vdd 0 {vdd}
 
 .control
-ac lin 1 1meg 1meg
-let with_cell = -imag(i(vpad))/(2*pi*1e6)
-let without_cell = -imag(i(vbare))/(2*pi*1e6)
-let added = (with_cell - without_cell)*1e12
-let added_pf = real(added)
-echo "added_pf = $&added_pf"
+* The bare device follows the pad level, because the input gate does. The
+* middle step is half the supply, where the stretch row is judged.
+let supply = @vsupply[dc]
+foreach step 0 1 2 3 4 5 6
+  let level = supply*$step/6
+  alter vpad dc = $&level
+  alter vbare dc = $&level
+  ac lin 1 1meg 1meg
+  let with_cell = -imag(i(vpad))/(2*pi*1e6)
+  let without_cell = -imag(i(vbare))/(2*pi*1e6)
+  let added = real((with_cell - without_cell)*1e12)
+  echo "pad_v_$step = $&level"
+  echo "added_pf_$step = $&added"
+  if $step eq 3
+    set added_pf = $&added
+  end
+end
+echo "added_pf = $added_pf"
 .endc
 .end

@@ -29,7 +29,7 @@ LEAK_CORNERS = ("tt", "ff_hot")
 
 # file, columns used, corners
 RECORDS = {
-    "tlp_iv": ("tlp_iv.csv", ("corner", "current_a", "supply_v"), TLP_CORNERS),
+    "tlp_iv": ("tlp_iv.csv", ("corner", "current_a", "pad_v", "supply_v", "core_v"), TLP_CORNERS),
     "tlp_max": ("tlp_max.csv", ("corner", "max_current_a", "supply_peak_v"), TLP_CORNERS),
     "zap_ps": ("zap_ps_wave.csv", ("corner", "time_ns", "supply_v", "core_v", "gate_v"), CORNERS),
     "leak": ("leak_temp.csv", ("corner", "temp_c", "supply_na", "pad_na"), LEAK_CORNERS),
@@ -37,7 +37,7 @@ RECORDS = {
     "noise": ("noise.csv", ("corner", "freq_hz", "core_nv_rthz"), CORNERS),
 }
 MODEL = {
-    "tlp_iv": ("tlp_iv.csv", ("current_a", "supply_v"), TLP_CORNERS),
+    "tlp_iv": ("tlp_iv.csv", ("current_a", "supply_v", "pad_v"), TLP_CORNERS),
     "leak": ("leak_temp.csv", ("temp_c", "pad_na"), LEAK_CORNERS),
     "pad_cap": ("pad_cap.csv", ("pad_v", "added_pf"), CORNERS),
     "noise": ("noise.csv", ("freq_hz", "core_nv_rthz"), CORNERS),
@@ -190,25 +190,46 @@ def model_and_points(axes, data, key, corners, x, y, prefix=""):
 
 
 def draw_tlp_iv(data, path):
+    """Pad, supply and input gate against the TLP current, as users of ESD cells read it.
+
+    Nine curves share one legend of corners and one of signals, to keep it short.
+    """
     fig, axes = figure()
-    model_and_points(axes, data, "tlp_iv", TLP_CORNERS, "supply_v", "current_a")
+    signals = (("pad_v", "pad", "-", "s"), ("supply_v", "supply", "--", "o"), ("core_v", "input gate", None, "^"))
     for corner in TLP_CORNERS:
         colour = COLOURS[corner]
+        points = data["records"]["tlp_iv"][corner]
+        for column, _, line, marker in signals:
+            if line:
+                axes.plot(*curve(data["model"]["tlp_iv"][corner], column, "current_a"), line, color=colour,
+                          linewidth=1.2)
+            axes.plot(points[column], points["current_a"], marker, color=colour, markersize=3.5,
+                      markerfacecolor="none")
         highest = data["records"]["tlp_max"][corner]
-        axes.plot(highest["supply_peak_v"], highest["max_current_a"], "D", color=colour,
-                  markerfacecolor="none", markersize=6, label=f"transistors, maximum current, {corner}")
+        axes.plot(highest["supply_peak_v"], highest["max_current_a"], "D", color=colour, markersize=5)
 
     supply_limit = data["supply_limit"]
-    axes.axvline(supply_limit, color="0.3", linestyle="--", linewidth=1.0,
-                 label=f"{supply_limit:.1f} V supply limit")
-    axes.axhline(RATED_CURRENT, color="0.3", linestyle=":", linewidth=1.0,
-                 label=f"rated {RATED_CURRENT:.2f} A")
-    axes.set_xlabel("protected supply (V)")
+    gate_limit = data["gate_limit"]
+    axes.axvline(supply_limit, color="0.3", linestyle="--", linewidth=1.0)
+    axes.axvline(gate_limit, color="0.3", linestyle="-.", linewidth=1.0)
+    axes.axhline(RATED_CURRENT, color="0.3", linestyle=":", linewidth=1.0)
+
+    handles = [plt.Line2D([], [], color=COLOURS[corner], linewidth=3, label=corner) for corner in TLP_CORNERS]
+    handles += [plt.Line2D([], [], color="0.2", linestyle=line or "none", marker=marker, markerfacecolor="none",
+                           label=f"{name}" + (", model line" if line else "")) for _, name, line, marker in signals]
+    handles += [plt.Line2D([], [], color="0.2", linestyle="none", marker="D", label="supply at the largest current"),
+                plt.Line2D([], [], color="0.3", linestyle="--", label=f"{supply_limit:.1f} V supply limit"),
+                plt.Line2D([], [], color="0.3", linestyle="-.", label=f"{gate_limit:.1f} V input gate limit"),
+                plt.Line2D([], [], color="0.3", linestyle=":", label=f"rated {RATED_CURRENT:.2f} A")]
+    axes.set_xlabel("voltage (V); points are transistors, lines the model")
     axes.set_ylabel("TLP current (A)")
     axes.set_title("TLP I-V, pad to ground", fontsize=10)
     axes.set_xlim(left=0)
     axes.set_ylim(bottom=0)
-    save(fig, axes, path, loc="upper left")
+    axes.legend(handles=handles, fontsize=7, framealpha=0.9, loc="upper left")
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI, metadata={"Software": "doc/figures.py"})
+    plt.close(fig)
 
 
 def draw_zap_ps(data, path):

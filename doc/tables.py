@@ -134,6 +134,7 @@ def table(header, rows, widths=None):
 
 def electrical(limits, values):
     corners = [corner["name"] for corner in limits["corner"]]
+    abouts = [spec["about"] for spec in limits["spec"]]
     rows = []
     for spec in limits["spec"]:
         found = [(value, corner) for corner in spec.get("corners", corners)
@@ -146,6 +147,9 @@ def electrical(limits, values):
         if spec.get("samples"):
             source += f", {spec['samples']} mismatch samples"
         about = spec["about"] + (" (stretch)" if spec.get("stretch") else "")
+        # a row kept at typical beside its every-corner twin says so
+        if spec.get("corners") == ["tt"] and abouts.count(spec["about"]) > 1:
+            about += ", typical corner"
         if len(found) == 1 and not typical:
             source += f", {found[0][1]}"
         rows.append([about, end(found, min, unit), show(typical[0], unit) if typical else "",

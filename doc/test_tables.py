@@ -79,3 +79,14 @@ def test_fits_read_and_missing(tmp_path):
         tables.fits(write(tmp_path / "empty.log", "clamp_units = 10\n"))
     with pytest.raises(tables.InputError):
         tables.fits(tmp_path / "absent.log")
+
+
+def test_typical_twin_of_an_every_corner_row_is_named():
+    limits = {"corner": [{"name": "tt"}, {"name": "ss_hot"}],
+              "spec": [{"name": "function_typical", "about": "worst supply", "unit": "V", "max": 4.0,
+                        "corners": ["tt"]},
+                       {"name": "function", "about": "worst supply", "unit": "V", "max": 4.0}]}
+    values = {("function_typical", "tt"): [2.1], ("function", "tt"): [2.1], ("function", "ss_hot"): [2.3]}
+    text = tables.electrical(limits, values)
+    assert "* - worst supply, typical corner\n" in text
+    assert "* - worst supply\n" in text

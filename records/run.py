@@ -209,6 +209,25 @@ def commit():
     return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if changed.strip() else "")
 
 
+# the rated pulse's waveform deck
+
+def wave_deck(bench, control):
+    """The bench deck with its one control block replaced by the table's."""
+    blocks = re.findall(r"^\.control\n.*?^\.endc\n", bench, flags=re.M | re.S)
+    table = re.findall(r"^\.control\n.*?^\.endc\n", control, flags=re.M | re.S)
+    if len(blocks) != 1 or len(table) != 1:
+        raise ValueError(f"the bench has {len(blocks)} control blocks and the table {len(table)}, not one each")
+    title, rest = bench.split("\n", 1)
+    return f"{title.replace('zap_ps', 'zap_ps_wave', 1)}\n{rest.replace(blocks[0], table[0])}"
+
+
+def write_wave_deck():
+    deck = ROOT / "build" / "records" / "zap_ps_wave.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(wave_deck((ROOT / "benches" / "zap_ps.sp").read_text(),
+                              (ROOT / "records" / "zap_ps_wave.control").read_text()))
+
+
 # runs
 
 class Runner:
@@ -287,6 +306,7 @@ def main():
     shutil.rmtree(out / "logs", ignore_errors=True)
     (out / "logs").mkdir(parents=True)
     (out / "records.log").write_text("")
+    write_wave_deck()
     runner = Runner(args.config, out)
 
     # Corners of one bench run in turn, because each run empties the bench's folder.

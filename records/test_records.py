@@ -29,9 +29,9 @@ def ngspice(deck, folder):
     return found, output
 
 
-def controls(name):
+def controls(name, folder=RECORDS):
     """The control blocks of a record deck, for a stand-in circuit."""
-    text = (RECORDS / name).read_text()
+    text = (folder / name).read_text()
     return "".join(re.findall(r"^\.control\n.*?^\.endc\n", text, flags=re.M | re.S))
 
 
@@ -148,7 +148,7 @@ xdut 0 pad_stand_in
 {STAND_IN}
 vtlp source 0 pwl(0 0 10n 76.5 110n 76.5 120n 0)
 rtlp source pad 50
-{controls("zap_ps_wave.sp")}.end
+{controls("zap_ps_wave.control")}.end
 """
     found, log = ngspice(deck, tmp_path)
     assert close(found["current_a"], 76.5 / 55), log
@@ -185,7 +185,7 @@ djunction pad vdd junction
 cinput pad 0 0.5p
 vbare bare 0 dc 0.9 ac 1
 cbare bare 0 0.5p
-{controls("pad_cap.sp")}.end
+{controls("pad_cap.sp", tlp.ROOT / "benches")}.end
 """
     found, log = ngspice(deck, tmp_path)
     for step in range(run.PAD_STEPS):
@@ -364,3 +364,26 @@ def test_summary_marks_a_failed_run():
     assert "tlp_max_current,ss_hot,run failed,A" in lines
     assert "added_capacitance_half_supply,ss_hot,1.0433,pF" in lines
     assert "core_noise_1khz,tt,run failed,nV/rtHz" in lines
+
+
+# the waveform deck from the bench
+
+def test_wave_deck_keeps_the_bench_circuit_and_takes_the_table_control():
+    bench = "* zap_ps: a pulse\nvtlp source 0 1\n.control\ntran 1n 2n\n.endc\n.end\n"
+    control = "* table\n.control\nwrdata wave.txt v(source)\n.endc\n"
+    assert run.wave_deck(bench, control) == ("* zap_ps_wave: a pulse\nvtlp source 0 1\n"
+                                             ".control\nwrdata wave.txt v(source)\n.endc\n.end\n")
+
+
+@pytest.mark.parametrize("bench", ["* zap_ps\nvtlp source 0 1\n.end\n",
+                                   "* zap_ps\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n"])
+def test_wave_deck_needs_one_control_block(bench):
+    with pytest.raises(ValueError):
+        run.wave_deck(bench, "* table\n.control\nop\n.endc\n")
+
+
+def test_wave_deck_of_the_project_is_the_bench_circuit():
+    deck = run.wave_deck((tlp.ROOT / "benches" / "zap_ps.sp").read_text(),
+                         (RECORDS / "zap_ps_wave.control").read_text())
+    assert "vtlp source 0 pwl(0 0 10n 76.5 110n 76.5 120n 0)" in deck
+    assert "wrdata wave.txt" in deck and "supply_peak_v" in deck

@@ -96,9 +96,12 @@ def test_leak_scales_to_nanoamps():
     assert close(found["pad_na"], 0.5, 0.02)
 
 
-def test_pad_cap_subtracts_the_bare_input():
+def test_pad_cap_subtracts_the_bare_input_at_half_supply():
     found, log = run("pad_cap", "pad_cap_known")
-    assert close(found["added_pf"], 1.0), log
+    # the junction at 0.9 V of reverse bias, not at the sweep's ends
+    assert close(found["added_pf"], 1 / (1 + 0.9) ** 0.5), log
+    assert close(found["added_pf_0"], 1 / (1 + 1.8) ** 0.5)
+    assert close(found["pad_v_6"], 1.8)
 
 
 def test_bench_without_control_block_is_refused(tmp_path):
