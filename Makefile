@@ -6,7 +6,7 @@ BENCHES := zap_ps zap_ns zap_ds modes hold powerup step leak zap_fast pad_cap
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
-DRAWN := rc_detector trigger_inverter clamp_unit
+LEAVES := rc_detector trigger_inverter clamp_unit primary_diodes secondary_guard
 SETUP := build/setup.done
 
 .PHONY: all setup signoff test unit bench corners crossings layout model records datasheet clean
@@ -33,7 +33,17 @@ build/layout/%.gds: layout/%.py layout/layers.py | $(SETUP)
 	@mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/$*.py $@
 
-layout: $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
+# the assembled cell places the drawn leaves and writes its LEF beside its GDS
+build/layout/ain_pad.gds build/layout/ain_pad.lef &: layout/ain_pad.py layout/lef.py layout/layers.py \
+    $(foreach cell,$(LEAVES),build/layout/$(cell).gds)
+	$(KLAYOUT_PYTHON) layout/ain_pad.py build/layout/ain_pad.gds
+
+# its LVS view, the connections of cells/ain_pad.spice with the lumps shorted
+build/lvs/ain_pad.spice: layout/lvs_view.py $(wildcard cells/*.spice)
+	@mkdir -p build/lvs
+	$(PYTHON) layout/lvs_view.py $@
+
+layout: $(foreach cell,$(LEAVES),build/layout/$(cell).gds) build/layout/ain_pad.lef build/lvs/ain_pad.spice
 
 # sign-off of the whole cell
 signoff: $(SETUP) layout
@@ -99,7 +109,7 @@ DATASHEET_BUILD ?= build
 
 datasheet: $(SETUP) layout
 	$(PYTHON) doc/figures.py $(DATASHEET_BUILD) doc
-	$(KLAYOUT_PYTHON) layout/pictures.py core
+	$(KLAYOUT_PYTHON) layout/pictures.py core $(LEAVES) ain_pad
 	$(PYTHON) doc/tables.py $(DATASHEET_BUILD)
 
 # transistor records of the whole cell for the datasheet, outside CI; tables

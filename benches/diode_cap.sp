@@ -2,8 +2,8 @@
 xdut pad vdd_well vss_well primary_diodes
 
 * each rail through its well lump, as in the cell
-rwell_up vdd_well vdd rnwell w=600 l=0.5
-rwell_dn vss_well 0 1.83
+rwell_up vdd_well vdd rnwell w=620 l=0.5
+rwell_dn vss_well 0 r={sw_pw_rs*0.5/1240} tc1=3.531e-3 tc2=7.238e-6
 
 vsupply vdd 0 {vdd}
 vpad pad 0 dc {vdd/2} ac 1

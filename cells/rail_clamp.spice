@@ -18,4 +18,12 @@ xunit8 VDD gate VSS clamp_unit
 xunit9 VDD gate VSS clamp_unit
 xunit10 VDD gate VSS clamp_unit
 
+* route wire loads, from the assembled cell's flat extraction less those of
+* the drawn detector, inverter and units: GATE on met2 from the inverter
+* along the array's margin and met1 bridges between units, TRIG on met3
+cwire_gate_vss gate VSS 16.3f
+cwire_gate_vdd gate VDD 4.0f
+cwire_trig_vss trig VSS 3.9f
+cwire_trig_vdd trig VDD 1.3f
+
 .ends rail_clamp
