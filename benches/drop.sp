@@ -1,5 +1,11 @@
 * drop: one clamp unit at 150 mA, gate on drain
-xdut vdd vdd 0 clamp_unit
+xdut drain drain return clamp_unit
+
+* the unit's own strips, rails and contacts, which extraction leaves out: ten
+* times the shares of rstrap_vdd and rstrap_vss in cells/ain_pad.spice that
+* lie inside the unit (its metal and its cuts up to via2)
+rstrips_drain vdd drain 0.626
+rstrips_return return 0 0.574
 
 * TLP-like pulse, 1510 V behind 10 kohm, 10 ns edges, 100 ns top: at least
 * 150 mA whenever the unit stays under 10 V, and at most 151 mA

@@ -1,5 +1,8 @@
 * guard: CORE above VDD with 1 mA forced into PAD through R_ser
-xdut pad core vdd 0 secondary_guard
+xdut pad core guard_vdd 0 secondary_guard
+
+* d_up's own contacts, 4.1 ohm, which extraction leaves out and cells/ain_pad.spice lumps
+rcontact_guard_up vdd guard_vdd 4.1
 
 * gate load only: drain, source and body on VDD
 xinput vdd core vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=20 as=20 pd=41 ps=41

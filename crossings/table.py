@@ -10,6 +10,8 @@ ROWS = {
     "detector_tau": ("Detector tau (``tau``)", "at least 500 ns", "{:.0f}"),
     "inverter_edge": ("Supply in the first 2 ns (``edge``)", "at most 3.0 V", "{:.2f}"),
     "unit_drop": ("Clamp unit drop at 150 mA (``drop``)", "at most 2.5 V", "{:.2f}"),
+    "diode_capacitance": ("Primary diodes' capacitance (``diode_cap``)", "at most 1.2 pF", "{:.3f}"),
+    "guard_core_over_vdd": ("CORE above VDD at 1 mA (``guard``)", "at most 1.0 V", "{:.3f}"),
     "gate_negative_zap": ("Input gate, negative TLP (``zap_ns``)", "at least -1.5 V", "{:.2f}"),
     "pad_leakage": ("Pad leakage (``leak``)", "at most 1 nA", "{:.2g}"),
     "supply_leakage": ("Supply leakage (``leak``)", "no limit here", "{:.1f}"),
@@ -23,7 +25,7 @@ Crossing runs
 The lock's five corners pair slow transistors with high passives and the
 low supply, and fast ones with low passives and the high supply. These runs
 cross the ranges the other way, once for each block's shortest bench, with
-the drawn core extracted and the diodes and guard as schematic. They come
+all five leaves drawn and extracted. They come
 from ``make crossings``, which runs ``signoff run crossings/crossings.toml``
 outside CI. The corners are:
 
@@ -49,8 +51,9 @@ def read(path):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             row, corner = record["row"], record["where"]
-            if row in ROWS:
-                values[(row, corner)] = float(record["value"])
+            if row not in ROWS:
+                raise ValueError(f"{path}: row {row} has no line in the table")
+            values[(row, corner)] = float(record["value"])
     if not values:
         raise ValueError(f"{path} holds no crossing figure")
     return values

@@ -100,10 +100,13 @@ Electrical characteristics
 
 Min, typical and max are taken over the five corners, with the corner that
 gave each end. The figures come from ``signoff run signoff/ain_pad.toml``
-with the detector, the inverter and the clamp unit simulated from their
-extracted netlists (capacitance only), and the primary diodes, the guard and
-the rails between blocks as schematic with estimated wire loads. The model's
-row compares the Python model with the same extracted netlists.
+with all five leaves simulated from their extracted netlists (capacitance
+only). The buses and routes between the leaves are lumps and wire loads in
+``cells/ain_pad.spice``, taken from the drawn cell. The model's row compares
+the Python model with the same extracted netlists. Pad leakage is the same at
+every corner, because the kit's diode models move their capacitance with the
+process corner but not their saturation current, so only temperature moves
+it.
 
 .. generated electrical
 
@@ -118,106 +121,108 @@ row compares the Python model with the same extracted netlists.
      - Limit
      - Source
    * - protected supply, positive TLP pad to ground
-     - 1.91 V, ff_cold
-     - 2.08 V
-     - 2.27 V, ss_hot
+     - 1.93 V, ff_cold
+     - 2.05 V
+     - 2.17 V, ss_hot
      - at most 4 V
-     - extracted core
+     - extracted
    * - protected supply, positive TLP supply to ground
-     - 1.94 V, ff_cold
-     - 2.13 V
-     - 2.34 V, ss_hot
+     - 1.98 V, ff_cold
+     - 2.11 V
+     - 2.25 V, ss_hot
      - at most 4 V
-     - extracted core
+     - extracted
    * - input gate, positive TLP pad to ground
-     - 2.84 V, ff_hot
-     - 2.93 V
-     - 2.99 V, ss_cold
+     - 2.97 V, ff_hot
+     - 3.06 V
+     - 3.13 V, ss_cold
      - at most 4.5 V
-     - extracted core
+     - extracted
    * - input gate, negative TLP pad to ground
-     - -0.905 V, ff_cold
-     - -0.857 V
-     - -0.775 V, ss_hot
+     - -1.03 V, ss_cold
+     - -0.996 V
+     - -0.922 V, ff_hot
      - at least -1.5 V
-     - extracted core
+     - extracted
    * - clamp held on after the TLP edge (binds at fast)
      - 1227 ns, ff_cold
-     - 1674 ns
-     - 2198 ns, ss_hot
+     - 1679 ns
+     - 2209 ns, ss_hot
      - at least 300 ns
-     - extracted core
+     - extracted
    * - clamp held on after the TLP edge, 10 mismatch samples
-     - 1220 ns, ff_cold
+     - 1224 ns, ff_cold
      - 
-     - 1230 ns, ff_cold
+     - 1232 ns, ff_cold
      - at least 300 ns
-     - extracted core, 10 mismatch samples
+     - extracted, 10 mismatch samples
    * - peak clamp current, 0 to 1.98 V supply ramp in 20 us
-     - 0.887 uA, ff_hot
-     - 0.932 uA
-     - 1.07 uA, ss_cold
+     - 0.959 uA, ff_hot
+     - 1 uA
+     - 1.14 uA, ss_cold
      - at most 5 mA
-     - extracted core
+     - extracted
    * - peak clamp current, 0.2 V supply step with 10 ns edges
-     - 63.8 uA, ff_cold
-     - 68.3 uA
-     - 72.7 uA, ss_hot
+     - 78.9 uA, ff_cold
+     - 83.2 uA
+     - 87.4 uA, ss_hot
      - at most 5 mA
-     - extracted core
+     - extracted
    * - supply-to-ground leakage, 1.8 V, 27 C
-     - 1.41 nA
-     - 1.41 nA
-     - 1.41 nA
+     - 1.42 nA
+     - 1.42 nA
+     - 1.42 nA
      - at most 200 nA
-     - extracted core
+     - extracted
    * - supply-to-ground leakage, 1.98 V, 85 C
      - 92.7 nA
      - 
      - 92.7 nA
      - at most 20000 nA
-     - extracted core, ff_hot
+     - extracted, ff_hot
    * - pad leakage into the signal path, pad at half supply
-     - 0.178 nA, every corner
-     - 0.178 nA
-     - 0.178 nA, every corner
+     - 0.0421 nA, every corner
+     - 0.0421 nA
+     - 0.0421 nA, every corner
      - at most 1 nA
-     - extracted core
-   * - worst protected supply over the six TLP stress modes
-     - 2.13 V
-     - 2.13 V
-     - 2.13 V
+     - extracted
+   * - worst protected supply over the six TLP stress modes, typical corner
+     - 2.11 V
+     - 2.11 V
+     - 2.11 V
      - at most 4 V
-     - extracted core
+     - extracted
    * - worst protected supply over the six TLP stress modes
-     - 1.94 V, ff_cold
-     - 2.13 V
-     - 2.34 V, ss_hot
+     - 1.98 V, ff_cold
+     - 2.11 V
+     - 2.25 V, ss_hot
      - at most 4 V
-     - extracted core
+     - extracted
    * - model peak clamp voltage against transistors, 1.33 A TLP
-     - 0.056 %
-     - 0.056 %
-     - 0.056 %
+     - 0.034 %
+     - 0.034 %
+     - 0.034 %
      - at most 10 %
-     - model against extracted core
+     - model against extracted
    * - protected supply, 1.2 ns TLP with 100 ps rise (stretch)
      - 3.34 V, ff_cold
-     - 3.68 V
-     - 3.88 V, ss_hot
+     - 3.62 V
+     - 3.83 V, ss_hot
      - at most 5 V
-     - extracted core
+     - extracted
    * - capacitance the cell adds to the pad, extracted (stretch)
-     - 0.751 pF, ff_cold
-     - 0.896 pF
-     - 1.04 pF, ss_hot
+     - 0.975 pF, ff_cold
+     - 1.06 pF
+     - 1.14 pF, ss_hot
      - at most 1.5 pF
-     - extracted core
+     - extracted
 
 .. end generated electrical
 
-Each drawn block also meets its own row, loaded by its next stage, in its own
-configuration (``signoff run signoff/CELL.toml``, extracted):
+Each drawn leaf also meets its own row, loaded by its next stage, in its own
+configuration (``signoff run signoff/CELL.toml``, extracted), and the
+assembled cell meets its capacitance row on its flat extraction, bond pad and
+routes included (``signoff run signoff/ain_pad_cell.toml``):
 
 .. generated blocks
 
@@ -241,10 +246,25 @@ configuration (``signoff run signoff/CELL.toml``, extracted):
      - 1.64 V, ss_cold
      - at most 3 V
    * - Clamp unit drop at 150 mA, gate on drain
-     - 1.8 V, ff_cold
-     - 1.93 V
-     - 2.08 V, ss_hot
+     - 1.98 V, ff_cold
+     - 2.11 V
+     - 2.26 V, ss_hot
      - at most 2.5 V
+   * - Capacitance the drawn primary diodes add to PAD at half supply
+     - 0.808 pF, ff_cold
+     - 0.886 pF
+     - 0.965 pF, ss_hot
+     - at most 1.2 pF
+   * - CORE above VDD with 1 mA through R_ser
+     - 0.729 V, ff_hot
+     - 0.875 V
+     - 0.983 V, ss_cold
+     - at most 1 V
+   * - Capacitance the whole drawn cell adds to PAD, bond pad included
+     - 0.907 pF, ff_cold
+     - 0.989 pF
+     - 1.07 pF, ss_hot
+     - at most 1.5 pF
 
 .. end generated blocks
 
@@ -270,38 +290,38 @@ is given as a magnitude.
      - PAD +
      - VSS
      - D_up, rails, clamp
-     - 2.08 V
-     - 2.27 V, ss_hot
+     - 2.05 V
+     - 2.17 V, ss_hot
    * - NS
      - PAD -
      - VSS
      - D_dn
-     - 0.20 V
-     - 0.21 V, ff_cold
+     - 0.39 V
+     - 0.45 V, ss_hot
    * - PD
      - PAD +
      - VDD
      - D_up
-     - 0.42 V
-     - 0.49 V, ss_cold
+     - 0.55 V
+     - 0.61 V, ss_cold
    * - ND
      - PAD -
      - VDD
      - clamp, then D_dn
-     - 2.08 V
-     - 2.28 V, ss_hot
+     - 2.05 V
+     - 2.17 V, ss_hot
    * - DS+
      - VDD +
      - VSS
      - clamp
-     - 2.13 V
-     - 2.34 V, ss_hot
+     - 2.11 V
+     - 2.25 V, ss_hot
    * - DS-
      - VDD -
      - VSS
      - clamp drain junctions
-     - 1.39 V
-     - 1.44 V, ss_cold
+     - 1.37 V
+     - 1.42 V, ss_cold
 
 .. end generated modes
 
@@ -312,14 +332,18 @@ Pads are compared by the largest TLP current they carry before the
 protected supply reaches 4.0 V. The transistor figures below come from
 ``make records``, which raises the TLP source until the supply's peak
 reaches 4.0 V, and the model's from ``make model``. ff_hot gives the lowest
-current. Near 3.6 A the pad reaches 10 to 11 V, where the lower pad diode
-breaks down and takes part of the pulse straight to ground. Its knee at
-1 mA is lowest at the slow corners (9.9 V at ss_hot against 11.5 V at tt and
-13.7 V at ff_hot), so ss_hot, the worst corner at the rated pulse, comes out
-a little above tt here. The input gate reaches its own 4.5 V limit a little
-before the supply reaches 4.0 V, as the last column shows. These currents
-lie beyond the 1.33 A that the cell is specified for, where neither the
-clamp's metal nor the diodes have been checked for damage.
+current. D_up, its well, its contacts and the VDD rail put about 2.2 ohm
+between the pad and the supply pins at tt (2.8 ohm at ss_hot), so the pad is
+at 9 V at 2.4 A and at 12 V at 3.6 A. From about 10 V the lower pad diode
+breaks down and takes part of the pulse straight to ground, which slows the
+supply's rise above about 2.5 A. Its knee at 1 mA is lowest at the slow
+corners (10.0 V at ss_hot against 11.5 V at tt and 13.7 V at ff_hot), so
+ss_hot, the worst corner at the rated pulse, comes out a little above tt
+here. The input gate reaches its own 4.5 V limit well before the supply
+reaches 4.0 V, between 3.0 and 3.5 A, as the last column shows. These
+currents lie beyond the 1.33 A that the cell is specified for, where neither
+the clamp's metal nor the diodes have been checked for damage, and the lower
+diode's breakdown is not a path that the cell relies on.
 
 .. generated capacity
 
@@ -331,17 +355,17 @@ clamp's metal nor the diodes have been checked for damage.
      - Supply at 4.0 V, model
      - Input gate at 4.5 V, transistors
    * - tt
-     - 3.79 A
-     - 3.82 A
-     - 3.50 A
+     - 4.80 A
+     - 4.86 A
+     - 3.18 A
    * - ss_hot
-     - 3.83 A
-     - 3.88 A
-     - 3.70 A
+     - 4.91 A
+     - 4.98 A
+     - 3.46 A
    * - ff_hot
-     - 3.56 A
-     - 3.58 A
-     - 3.45 A
+     - 3.61 A
+     - 3.64 A
+     - 3.04 A
 
 .. end generated capacity
 
@@ -369,7 +393,7 @@ equations are the following.
      - V_B, V_s, R_S from the primary diodes' reverse I-V
    * - Lumps
      - V_supply = V_clamp(I) + I R_rail, V_pad = V_supply + V_D(I) + I R_well
-     - R_rail and both well lumps from the resistor lines of ``ain_pad``
+     - R_rail (the clamp's straps) and each diode's path to the supply pins (well, contacts and rail) from the resistor lines of ``ain_pad``
    * - TLP source
      - I + I_R(V_pad) = (V_source - V_pad) / 50 ohm
      - V_source and its resistance from the ``zap_ps`` deck
@@ -396,21 +420,21 @@ The fits at tt (``make model``, extracted clamp unit) are the following.
    * - clamp
      - K 0.0004506 A/um, V_T 0.833 V, alpha 1.073, knee 0.077 V, worst 3.3%, unit 300 um
    * - up diode
-     - I_S 3.21e-13 A, n 1.363, R_S 0.0000 ohm, worst 0.00%
+     - I_S 3.2e-13 A, n 1.363, R_S 0.0000 ohm, worst 0.00%
    * - down diode breakdown
-     - V_B 11.485 V at 1 mA, V_s 0.0334 V, R_S 0.0000 ohm, worst 0.02%
+     - V_B 11.507 V at 1 mA, V_s 0.0334 V, R_S 0.0000 ohm, worst 0.02%
    * - lumps
-     - up well 1.4167 ohm, down well 1.8300 ohm, rails 0.1401 ohm
+     - up well 2.1960 ohm, down well 1.9342 ohm, rails 0.1250 ohm
    * - leakage, up diodes
-     - 3.268e-13 A at 27 C, E_a 0.957 eV, p 8.47, worst 1.2%
+     - 3.374e-13 A at 27 C, E_a 0.994 eV, p 7.16, worst 0.8%
    * - leakage, down diodes
-     - 1.704e-12 A at 27 C, E_a 0.431 eV, p 19.23, worst 1.0%
+     - 1.119e-12 A at 27 C, E_a 0.388 eV, p 22.15, worst 0.6%
    * - junction up
-     - C_w 9.1 fF, C_j0 290.7 fF, phi 0.671 V, m 0.335, worst 0.00%
+     - C_w 146.3 fF, C_j0 201.7 fF, phi 0.677 V, m 0.329, worst 0.00%
    * - junction down
-     - C_w 71.7 fF, C_j0 820.9 fF, phi 0.729 V, m 0.440, worst 0.00%
+     - C_w 331.0 fF, C_j0 422.7 fF, phi 0.729 V, m 0.440, worst 0.00%
    * - noise
-     - R 999.2 ohm, C 176.7 fF, worst 0.00%
+     - R 999.2 ohm, C 199.8 fF, worst 0.00%
 
 .. end generated fits
 
@@ -423,7 +447,7 @@ leakage is the clamp's subthreshold current, which no law of this form
 fits, so it is given from transistors alone.
 
 At each corner the model's supply on the rated pulse, beside the whole-cell
-transient of the same run (``make model``, extracted core):
+transient of the same run (``make model``, extracted leaves):
 
 .. generated model
 
@@ -441,54 +465,54 @@ transient of the same run (``make model``, extracted core):
      - Pad leakage at 85 C, model
      - Noise at 1 kHz, model
    * - tt
-     - 2.084 V
-     - 2.085 V
-     - 0.06 %
-     - 3.82 A
-     - 0.896 pF
-     - 0.896 pF
-     - 0.178 nA
-     - 0.172 nA
+     - 2.046 V
+     - 2.047 V
+     - 0.03 %
+     - 4.86 A
+     - 1.057 pF
+     - 1.057 pF
+     - 0.042 nA
+     - 0.032 nA
      - 4.07 nV/rtHz
    * - ss_hot
-     - 2.272 V
-     - 2.277 V
-     - 0.20 %
-     - 3.88 A
-     - 1.043 pF
-     - 1.043 pF
-     - 0.178 nA
-     - 0.172 nA
+     - 2.167 V
+     - 2.171 V
+     - 0.18 %
+     - 4.98 A
+     - 1.140 pF
+     - 1.140 pF
+     - 0.042 nA
+     - 0.032 nA
      - 4.93 nV/rtHz
    * - ss_cold
-     - 2.042 V
-     - 2.047 V
-     - 0.26 %
-     - 5.12 A
-     - 1.003 pF
-     - 1.003 pF
-     - 0.178 nA
-     - 0.172 nA
+     - 2.011 V
+     - 2.016 V
+     - 0.25 %
+     - 6.66 A
+     - 1.118 pF
+     - 1.118 pF
+     - 0.042 nA
+     - 0.032 nA
      - 3.96 nV/rtHz
    * - ff_hot
-     - 2.131 V
-     - 2.130 V
-     - 0.04 %
-     - 3.58 A
-     - 0.778 pF
-     - 0.778 pF
-     - 0.178 nA
-     - 0.172 nA
+     - 2.095 V
+     - 2.093 V
+     - 0.07 %
+     - 3.64 A
+     - 0.990 pF
+     - 0.990 pF
+     - 0.042 nA
+     - 0.032 nA
      - 4.24 nV/rtHz
    * - ff_cold
-     - 1.907 V
-     - 1.904 V
-     - 0.18 %
-     - 4.47 A
-     - 0.751 pF
-     - 0.750 pF
-     - 0.178 nA
-     - 0.172 nA
+     - 1.925 V
+     - 1.921 V
+     - 0.20 %
+     - 4.33 A
+     - 0.975 pF
+     - 0.975 pF
+     - 0.042 nA
+     - 0.032 nA
      - 3.40 nV/rtHz
 
 .. end generated model
@@ -501,7 +525,7 @@ Curves
 ------
 
 Lines are the model at the corner named, and points are transistor runs
-from ``make records`` (extracted core). The pictures are made by
+from ``make records`` (extracted leaves). The pictures are made by
 ``make datasheet``.
 
 .. image:: tlp_iv.png
@@ -522,11 +546,37 @@ from ``make records`` (extracted core). The pictures are made by
 Layout
 ------
 
-The detector, the inverter and one clamp unit are drawn by klayout.db
-scripts in ``layout/``. The ten clamp units of the rail clamp are copies of
-one drawn unit. The primary diodes, the guard and the routes between blocks
-are not drawn yet, so their figures come from schematics with estimated
-wire loads and lumped spreading and rail resistances.
+The cell is one hard macro of 75 x 181.55 um (13,616 um^2 from LVS), drawn
+by klayout.db scripts in ``layout/``: one script a leaf, and
+``layout/ain_pad.py``, which places the leaves, draws the buses, the routes
+and the bond pad, and writes the GDS and the LEF abstract. The bond pad is a
+59 x 59 um met5 square with a 53.6 um passivation opening, over the primary
+diodes at the outer edge. Below it come the guard, three rows of clamp units
+(the inverter takes two slots of the first row) and the detector at the core
+edge. The ten clamp units are copies of one drawn unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Where
+   * - PAD
+     - met5
+     - the bond pad
+   * - CORE
+     - met2
+     - core edge, 0.5 um wide at x = 0.4 to 0.9 um
+   * - VDD
+     - met5
+     - both side edges, y = 43.0 to 104.6 um
+   * - VSS
+     - met4
+     - both side edges, y = 46.0 to 105.7 um
+
+The supply pins sit beside the clamp array on both sides, so abutted pad
+cells join their rails there. The protected supply in every figure is VDD at
+these pins.
 
 .. list-table::
    :header-rows: 1
@@ -534,6 +584,12 @@ wire loads and lumped spreading and rail resistances.
    * - Block
      - Size
      - Devices
+   * - ``primary_diodes``
+     - 71.9 x 62.0 um
+     - D_up 10 and D_dn 20 stripes of 0.5 x 30.5 um between tap fingers, a double guard ring, PAD on a met4 plate
+   * - ``secondary_guard``
+     - 10.3 x 24.0 um
+     - res_generic_po 1 kohm in two legs, d_up 2 x 16 um and d_dn 2 x 4 um in their rings
    * - ``rc_detector``
      - 67.3 x 42.7 um
      - res_high_po 310 kohm in 8 segments, cap_mim_m3_1 3.2 pF in two plates
@@ -544,6 +600,9 @@ wire loads and lumped spreading and rail resistances.
      - 17.7 x 19.8 um
      - nfet_01v8, 20 fingers of 15/0.18 with a P+ ring
 
+.. image:: ain_pad.png
+   :alt: the assembled cell, bond pad and diodes at the top, detector at the core edge
+
 .. image:: core.png
    :alt: the drawn core, detector, inverter and clamp unit
 
@@ -553,7 +612,8 @@ Limits of these figures
 The kit models neither snapback, avalanche nor self-heating, so the clamp is
 trusted only in its channel and no failure current is predicted. Extraction
 is capacitance only, so the metal's resistance comes from the lumps in
-``cells/ain_pad.spice``. The kit's stress model (length of diffusion) is not
+``cells/ain_pad.spice``, which count the metal and the contacts of the
+drawing. The kit's stress model (length of diffusion) is not
 included, because Magic does not extract ``sa``, ``sb`` and ``sd``; the
 design notes estimate 5% to 11% less leakage and drive with it. HBM and CDM
 waveforms other than the 1.2 ns TLP of the stretch row were not simulated.

@@ -254,3 +254,138 @@ temperatures. It meets every point within 1.2% at tt. The fitted exponents
 (8.5 and 19) and activation energies (0.96 and 0.43 eV) are effective values,
 not the kit's parameters. The ``leak`` bench keeps the default gmin, which
 matters only below about 27 C, where every leakage row has a wide margin.
+
+Kit diodes found by ngspice
+---------------------------
+
+Once the diodes and the guard are drawn, their extracted netlists name the
+diodes X0, X1 and so on, so the instance paths that ``benches/kit_diodes.inc``
+used to type (``.xup:pdiode``) no longer exist. A misnamed ``altermod`` is an
+ngspice error, which voids the run, but a diode that is simply not named is
+silent and keeps the kit's 0.6 to 1 nohm of series resistance.
+
+Fix: the include asks ngspice for its own expanded listing (``listing e``)
+and inventory, and ``benches/kit_diodes.py`` turns every element of the two
+kit 5 V diode subcircuits in the listing into ``altermod`` lines, one a
+parameter, which the deck then sources as an ``*ng_script``. After the
+changes the deck prints ``@MODEL[rs]`` and ``@MODEL[php]`` of each diode's
+model into a file, and the check counts the models that ngspice reports with
+every change in effect. The run prints ``kit diodes altered: N of N`` and goes
+on only when that count, the number of kit 5 V diodes in the listing and the
+number of diodes in the inventory are equal. Otherwise it stops with an error.
+A kit diode of another kind in the netlist, or one left out of the changes,
+therefore fails the run. ``tests/test_kit_diodes.py`` runs the include on two
+kit diodes, once as it is, once with a third diode of a kind it does not
+change, and once with the planted patch ``tests/faults/kit_diode_left_out.patch``
+that drops the first diode from the changes. The last two must stop.
+
+Three things went wrong on the way. A shell command redirected with ``>`` in
+a control block sends its output to ngspice's own redirection, which leaves
+the file empty, so the script writes its files itself. A file given to
+``source`` becomes a new circuit unless its first line is ``*ng_script``.
+The first check compared values within 1e-9, which let the kit's own 0.6 nohm
+pass as zero; zero is now exact.
+
+``showmod`` on the first and last kit diode of the ``leak`` deck at tt, with
+every diode changed by the include, shows rs = 0 and, on the pw2nd_05v5
+diodes, php = 10 in both views: 32 diodes extracted (30 stripes of the
+primary diodes and the guard's two) and 4 in the schematic. The run prints
+``kit diodes altered: 32 of 32`` and ``4 of 4``.
+
+Guard diode too small at the cold corners
+-----------------------------------------
+
+With d_up at 2 x 4 um, as planned, the guard's own row (CORE above VDD with
+1 mA through R_ser, at most 1.0 V) gave 1.013 V at both cold corners.
+
+Cause: the kit's pd2nw_05v5 has its high-injection knee at 4.76e-8 A/um^2,
+0.38 uA for 8 um^2, so at 1 mA it runs at about 2nVt, 60 mV for each factor
+of e, and its drop falls slowly with size. At -20 C and 1 mA: 2 x 4 um
+1.013 V, 2 x 8 um 0.997 V, 2 x 16 um 0.979 V, 4 x 16 um 0.971 V. The plan's
+hand figure of 0.95 V at -20 C was 63 mV low.
+
+Fix: d_up is 2 x 16 um (32 um^2). The guard's row is 0.983 V at ss_cold with
+its 4.1 ohm of contacts, and its pad leakage at 85 C grows from 2.8 pA to
+25 pA, far under the 1 nA row.
+
+Primary diodes over their capacitance row
+-----------------------------------------
+
+The first drawing, with 1 x 30 um stripes, extracted 0.49 pF of wiring on top
+of 0.82 pF of junction at tt, 1.31 pF against the block's 1.2 pF row.
+
+Cause: Magic charges about 40 aF per um of fringe from every PAD conductor
+edge to the well, even over the stripe's own diffusion, and the sideways
+coupling to the tap fingers. Over 1860 um of stripe edge, with li1 and three
+metals, that adds up. Narrower metal, a larger pitch, and a met3 and met4
+spine in place of the plate each left at least 0.3 pF of wiring.
+
+Fix: stripes of 0.5 x 30.5 um. The pulse crosses at the junction's edge,
+which keeps its length (620 and 1240 um), while the bottom wall sets most of
+the capacitance, so the areas halve to 152.5 and 305 um^2. The forward drop
+at 1.33 A moves by 1 mV on D_up and 15 mV on D_dn. The block's row is at
+most 0.965 pF (ss_hot).
+
+Contacts left out of the lumps
+------------------------------
+
+Extraction gives capacitance only, and the first lumps held metal alone. The
+kit's Magic technology file gives 585 ohm for a licon on P+ diffusion and
+185 ohm on N+, so the 890 P+ licons of D_up's stripes alone are 0.66 ohm,
+half as much again as its well. The clamp's 3900 drain licons add 0.047 ohm
+to the supply's path, and the guard's small diodes carry 4.1 and 16.1 ohm.
+
+Fix: every lump of ``cells/ain_pad.spice`` now counts the cuts of the drawn
+blocks on its path, with the kit's resistance per cut. The guard's lumps sit
+in series with its supply ports, which reach only its diodes. With these
+lumps and the ports of the next note, ``zap_ps`` at tt gives an input gate of
+3.06 V against 2.93 V before, and ``zap_ns`` -1.00 V against -0.85 V, both
+inside their limits. The heads of R_ser, 20 poly
+licons of 152 ohm, add 30 ohm (3%) in the signal path, which is not
+simulated: it only lowers the secondary current and raises the noise by
+1.5%. The blocks' own rows take the same lumps where their bench reaches
+them: the clamp unit's drop at 150 mA includes its strips and contacts
+(0.63 and 0.57 ohm), 2.26 V at ss_hot against 2.08 V, and the guard's row
+its d_up contacts, 0.983 V at ss_cold against 0.979 V.
+
+Ports of the drawn cell
+-----------------------
+
+The first schematic put the VDD and VSS ports at the diodes and the rails
+between them and the clamp. The drawn cell has its supply pins beside the
+clamp array, where the core's rails meet it, and the guard beside the
+diodes. The schematic now follows the drawing: each rail runs from the
+diodes to the port, the clamp's straps hang from the port, and the guard
+taps the rails beside the diodes, which is the higher supply under a
+positive zap and the lower ground under a negative one.
+
+P-well lump without a temperature coefficient
+---------------------------------------------
+
+The P-well lump of D_dn was a plain 1.83 ohm from Magic's 4.4 kohm/sq, with
+no corner or temperature dependence. The kit has no model for the P-well
+under a diode, but its isolated P-well resistor gives the sheet resistance
+at each resistor corner and its temperature coefficients. With those the
+lump runs from 0.96 ohm at ff_cold to 2.40 ohm at ss_hot. On the drawn
+leaves, before the contact lumps went in, ``zap_ns`` gave an input gate of
+-0.775 V (ss_hot) and -0.906 V (ff_cold) with the fixed lump, and -0.785 V
+and -0.889 V with the new one, so the lump moves the negative-pulse gate by
+at most 17 mV.
+
+Assembly
+--------
+
+Four faults were met while assembling the cell, each found by DRC or LVS.
+The via arrays of the side strips beside the diodes' bars and below them
+overlapped (via.1a and via.2), so they are drawn as disjoint strips 0.1 um
+further from the diodes' own cuts. The GATE route in the margin sat 0.275 um
+from the merged 3.2 um VDD rail of rows B and C, under the 0.28 um
+wide-metal spacing, and moved out by 0.05 um. The via4s at the end of the
+met5 strips had 0.19 um of met5 around them (m5.3), and now keep 0.31 um.
+The diodes' own 2.7 um bars carry only about 0.5 A at the route's density,
+so met1 to met4 strips and a met5 strip run beside each bar, and together
+they carry 1.31 A.
+
+``signoff extract`` alone does not report the planted missing VSS strap,
+because Magic joins the unit to VSS through the substrate. The full lvs
+check of ``signoff run`` reports it, so that fault is judged there.

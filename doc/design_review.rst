@@ -4,12 +4,14 @@ Design review
 The plan of the cell was reviewed before any circuit existed, against the
 specification alone, by working concrete cases through it by hand from the
 kit's model cards. The first cut was reviewed again from its netlists,
-benches and run logs. Each finding was fixed before the work went on. The
-table keeps the failing case, the fix, and the run or test that covers it,
-with its result. Unless a row names another run, results come from
-``make corners`` (``signoff sim`` of every bench at every corner) with the
-drawn core extracted and the diodes and guard as schematic, and from
-``signoff run signoff/ain_pad.toml`` on the same netlists.
+benches and run logs, and the plan for drawing the whole cell once more
+against the landed netlists. Each finding was fixed before the work went on.
+The table keeps the failing case, the fix, and the run or test that covers
+it, with its result. Unless a row names another run, results of rows 1 to 19
+come from ``make corners`` (``signoff sim`` of every bench at every corner)
+with the drawn core extracted and the diodes and guard as schematic, and
+from ``signoff run signoff/ain_pad.toml`` on the same netlists. Rows 20 on
+come from the same runs with all five leaves drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +195,85 @@ drawn core extracted and the diodes and guard as schematic, and from
        is left free.
      - ``model``: the fit meets every point within 1.2% at tt, and the model
        gives 0.173 nA of pad leakage at 85 C against 0.178 nA from ``leak``.
+   * - 20
+     - high
+     - Once ``secondary_guard`` is drawn, every row simulates its extraction,
+       so the reversed guard diode planted in its schematic changes nothing
+       that is simulated and would be reported as not caught.
+     - The reversed diode is planted in ``layout/secondary_guard.py``
+       (``build = "make layout"``): CORE lands on d_up's N+ ring and VDD on
+       its P+.
+     - ``signoff run signoff/ain_pad.toml``: caught by ``pad_leakage``
+       (36 to 37 uA at every corner). ``signoff run
+       signoff/secondary_guard.toml``: caught by LVS.
+   * - 21
+     - high
+     - An extracted diode block renumbers its devices. A misnamed alteration
+       is an ngspice error, but an omitted one is silent, and a stripe left
+       with the kit's series resistance turns pA leakage into rounding
+       noise, so ``leak`` could pass on noise.
+     - Every kit 5 V diode is taken from ngspice's own expanded listing, and
+       the run stops unless the diodes whose changed values ngspice reports
+       equal those of its inventory (design notes, kit diodes found by
+       ngspice).
+     - ``tests/test_kit_diodes.py``: a third diode of another kind, and the
+       planted patch that leaves one diode out, both stop the run. Every
+       bench prints ``kit diodes altered: 32 of 32`` on the drawn leaves.
+   * - 22
+     - medium
+     - The first wire load of ``primary_diodes`` assumed a 2 um met2 spine and
+       0.5 um met1 fingers, 5 to 10 times the PAD route's density at 1.33 A.
+     - PAD is a met4 plate over both diodes fed by stacks over every stripe,
+       and the tap fingers, bars and cuts are sized at 66 mA per um of met3,
+       stated in ``layout/primary_diodes.py``. The PAD load comes from the
+       extraction.
+     - ``signoff run signoff/primary_diodes.toml``: DRC and LVS pass, and the
+       block's capacitance row is at most 0.965 pF (ss_hot). ``pad_cap`` on
+       the whole cell: 1.14 pF at ss_hot against 1.03 pF with the schematic
+       diodes.
+   * - 23
+     - medium
+     - Extraction gives capacitance only, and the lumps held metal alone.
+       The kit's 585 ohm for a licon on P+ makes D_up's stripe contacts
+       0.66 ohm, half again as much as its well, and the guard's small
+       diodes 4.1 and 16.1 ohm.
+     - Every lump of ``cells/ain_pad.spice`` counts the drawn cuts on its
+       path, and the schematic's ports and guard taps follow the drawing.
+     - ``signoff run signoff/ain_pad.toml``: input gate 3.13 V at ss_cold
+       (limit 4.5 V) and -1.03 V at ss_cold (limit -1.5 V).
+   * - 24
+     - low
+     - The P-well lump was an ideal 1.83 ohm, with no corner or temperature
+       dependence.
+     - It takes the kit's isolated P-well sheet resistance and temperature
+       coefficients: 0.96 ohm at ff_cold to 2.40 ohm at ss_hot.
+     - ``zap_ns`` at ss_hot and ff_cold with both lumps: the gate moves by
+       at most 17 mV (design notes).
+   * - 25
+     - low
+     - The datasheet had two rows named "worst protected supply over the six
+       TLP stress modes", one at typical only.
+     - The typical row says so (``doc/tables.py``).
+     - ``doc/test_tables.py``, ``make datasheet``.
+   * - 26
+     - low
+     - The TLP I-V curve was drawn against the protected supply only, while
+       users of ESD cells read it against the pad.
+     - The curve shows the pad, the supply and the input gate against the
+       current, from the model and the transistors.
+     - ``make records`` and ``make datasheet``: ``doc/tlp_iv.png``.
+   * - 27
+     - low
+     - Pad leakage reads the same at every corner without a word, because
+       the kit's diode models move their capacitance with the corner but not
+       their saturation current.
+     - The datasheet says so beside the figure.
+     - ``leak``: 0.042 nA at every corner.
+   * - 28
+     - low
+     - ``records/`` kept its own copies of the ``zap_ps`` and ``pad_cap``
+       decks.
+     - ``benches/pad_cap.sp`` sweeps the pad for both, and the waveform deck
+       is ``benches/zap_ps.sp`` with the table's control block, written by
+       ``records/run.py``.
+     - ``records/test_records.py``, ``make records``.

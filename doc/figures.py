@@ -226,7 +226,7 @@ def draw_tlp_iv(data, path):
     axes.set_title("TLP I-V, pad to ground", fontsize=10)
     axes.set_xlim(left=0)
     axes.set_ylim(bottom=0)
-    axes.legend(handles=handles, fontsize=7, framealpha=0.9, loc="upper left")
+    axes.legend(handles=handles, fontsize=7, framealpha=0.9, loc="upper left", bbox_to_anchor=(0.42, 0.99))
     fig.tight_layout()
     fig.savefig(path, dpi=DPI, metadata={"Software": "doc/figures.py"})
     plt.close(fig)

@@ -18,6 +18,9 @@ BLOCKS = {
     "rc_detector": "Detector time constant, inverter on TRIG",
     "trigger_inverter": "Supply in the first 2 ns of the TLP, drawn inverter",
     "clamp_unit": "Clamp unit drop at 150 mA, gate on drain",
+    "primary_diodes": "Capacitance the drawn primary diodes add to PAD at half supply",
+    "secondary_guard": "CORE above VDD with 1 mA through R_ser",
+    "ain_pad_cell": "Capacitance the whole drawn cell adds to PAD, bond pad included",
 }
 # each stress mode's current path; its pins come from the modes bench
 PATHS = {
@@ -143,7 +146,7 @@ def electrical(limits, values):
             raise InputError(f"no figure for row {spec['name']}")
         unit = spec["unit"]
         typical = [value for value, corner in found if corner == "tt"]
-        source = "model against extracted core" if spec["name"] == "model_agreement" else "extracted core"
+        source = "model against extracted" if spec["name"] == "model_agreement" else "extracted"
         if spec.get("samples"):
             source += f", {spec['samples']} mismatch samples"
         about = spec["about"] + (" (stretch)" if spec.get("stretch") else "")

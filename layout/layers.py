@@ -1,5 +1,7 @@
 """SKY130 GDS layers (layer, purpose), from the kit's KLayout layer properties and Magic tech file."""
 
+import math
+
 import klayout.db as db
 
 DRAWING = {
@@ -68,3 +70,20 @@ def port(cell, layout, metal, text, left, bottom, right, top):
     cell.shapes(layout.layer(*PIN[metal])).insert(db.DBox(left, bottom, right, top))
     centre = db.DTrans(db.DVector((left + right) / 2, (bottom + top) / 2))
     cell.shapes(layout.layer(*LABEL[metal])).insert(db.DText(text, centre))
+
+
+def cuts(start, stop, size, pitch):
+    """Lower edges of a centred row of cuts that fits in [start, stop], on the 5 nm grid."""
+    count = int(math.floor((stop - start - size) / pitch + 1e-9)) + 1
+    if count < 1:
+        return []
+    first = (start + stop) / 2 - ((count - 1) * pitch + size) / 2
+    first = round(first / 0.005) * 0.005
+    return [first + i * pitch for i in range(count)]
+
+
+def cut_array(cell, layout, name, left, bottom, right, top, size, pitch):
+    """A centred array of square cuts inside a rectangle."""
+    for x in cuts(left, right, size, pitch):
+        for y in cuts(bottom, top, size, pitch):
+            box(cell, layout, name, x, y, x + size, y + size)

@@ -1,13 +1,12 @@
 """secondary_guard: R_ser folded in two res_generic_po legs, and the two guard diodes."""
 
-import math
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import box, new_layout, port  # noqa: E402
+from layers import box, cut_array, new_layout, port  # noqa: E402
 
 # R_ser, two legs of w 2, l 20.15 joined on met1 at their lower heads
 LEG_WIDTH = 2.0
@@ -38,22 +37,6 @@ RES_TO_RING = 1.2  # poly resistor to tap is at least 0.48 um
 RING_GAP = 0.3  # P+ ring to the N-well is at least 0.13 um
 CORE_STRIP = 0.8
 PAD_SIZE = 2.0
-
-
-def cuts(start, stop, size, pitch):
-    """Lower edges of a centred row of cuts that fits in [start, stop]."""
-    count = int(math.floor((stop - start - size) / pitch + 1e-9)) + 1
-    if count < 1:
-        return []
-    first = (start + stop) / 2 - ((count - 1) * pitch + size) / 2
-    first = round(first / 0.005) * 0.005
-    return [first + i * pitch for i in range(count)]
-
-
-def cut_array(cell, layout, name, left, bottom, right, top, size, pitch):
-    for x in cuts(left, right, size, pitch):
-        for y in cuts(bottom, top, size, pitch):
-            box(cell, layout, name, x, y, x + size, y + size)
 
 
 def vias(cell, layout, left, bottom, right, top):

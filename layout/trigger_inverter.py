@@ -1,11 +1,10 @@
 """Clamp gate driver: trigger_inverter, drawn layer by layer."""
 
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import box, new_layout, port  # noqa: E402
+from layers import box, cut_array, new_layout, port  # noqa: E402
 
 # devices
 GATE_LENGTH = 0.18
@@ -39,21 +38,6 @@ STRIP = 0.3  # met1 over each drain and source
 # met2, and 120 vias on the drains keep each via under its 0.29 mA.
 RAIL = 4.0
 RAIL_GAP = 0.5
-
-
-def cuts(start, stop, size, pitch):
-    """Lower edges of a centred row of cuts that fits in [start, stop]."""
-    count = int(math.floor((stop - start - size) / pitch + 1e-9)) + 1
-    if count < 1:
-        return []
-    first = (start + stop) / 2 - ((count - 1) * pitch + size) / 2
-    return [first + i * pitch for i in range(count)]
-
-
-def cut_array(cell, layout, name, left, bottom, right, top, size, pitch):
-    for x in cuts(left, right, size, pitch):
-        for y in cuts(bottom, top, size, pitch):
-            box(cell, layout, name, x, y, x + size, y + size)
 
 
 def regions(fingers):

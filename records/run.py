@@ -25,6 +25,7 @@ THERMAL_TOLERANCE = 0.02
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 SCHEMATIC = re.compile(r"^Not a sign-off\. Schematic of ([\w, ]+);", re.M)
+ALL_DRAWN = re.compile(r"^Not a sign-off\. Configured netlists;", re.M)
 
 
 @dataclass
@@ -73,7 +74,9 @@ def figures_of(log):
 
 
 def schematic_cells(output):
-    """The cells that signoff sim simulated from their schematics."""
+    """The cells that signoff sim simulated from their schematics; none when every cell is drawn."""
+    if ALL_DRAWN.search(output):
+        return set()
     match = SCHEMATIC.search(output)
     if not match:
         raise ValueError("signoff sim did not say which cells were schematics")

@@ -253,6 +253,10 @@ def test_schematic_cells():
     assert run.schematic_cells(OUTPUT) == {"primary_diodes", "secondary_guard"}
 
 
+def test_every_cell_drawn():
+    assert run.schematic_cells("Not a sign-off. Configured netlists; runs in build/signoff/x/spec\n") == set()
+
+
 def test_missing_schematic_line_fails():
     with pytest.raises(ValueError):
         run.schematic_cells("leak_temp tt: supply_na=1\n")

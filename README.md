@@ -26,72 +26,96 @@ keeps the supply low.
  VSS ──┬── R_rail_vss ──┴─────────┴──────────────────────────────┘
 ```
 
+In the drawn cell the supply pins VDD and VSS sit beside the clamp array,
+at the clamp's end of R_rail_vdd and R_rail_vss, and the guard's small
+diodes tap the rails beside the primary diodes. The whole cell is one hard
+macro of 75 x 181.55 um with a 59 x 59 um bond pad over the primary diodes,
+written as GDS and LEF by `make layout`.
+
 ## Results
 
 The datasheet, `doc/datasheet.rst`, gives every row with its minimum,
 typical and maximum over the corners, the six stress modes, the protection
-capacity, the model at each corner and the main curves. The table below is
-its summary. The detector, the inverter and the clamp unit are drawn, and every row is
-simulated on their extracted netlists (capacitance only), with the primary
-diodes, the guard and the rails between blocks as schematic with estimated
-wire loads. The columns come from `make corners` on the extracted core and
-`make corners VIEW=schematic` on the schematic, which run `signoff sim` on
-every bench at every corner. `signoff run signoff/ain_pad.toml` judged the
-same extracted netlists and met every row. The corners are
-those of the lock: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V,
--20 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -20 C).
+capacity, the model at each corner, the main curves and the layout. The
+table below is its summary. All five leaves are drawn and every row is
+simulated on their extracted netlists (capacitance only), with the buses,
+straps, contacts and routes between them as lumps and wire loads in
+`cells/ain_pad.spice` and `cells/rail_clamp.spice`, taken from the drawn
+cell. The columns come from `make corners` on the drawn leaves and
+`make corners VIEW=schematic`, which run `signoff sim` on every bench at
+every corner, and `signoff run signoff/ain_pad.toml` judged the same
+extracted netlists and met every row. The column "extracted core" keeps the
+worst figures of the same runs before the diodes and the guard were drawn
+(detector, inverter and clamp unit extracted, diodes, guard and rails as
+schematic with estimated loads), so the effect of drawing them shows. The
+corners are those of the lock: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
+ss_cold (1.62 V, -20 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -20 C).
 
-| Row | Limit | tt, extracted | Worst, extracted | Worst, schematic | Sign-off |
-|---|---|---|---|---|---|
-| Supply, TLP pad to ground (`zap_ps`) | at most 4.0 V | 2.08 V | 2.27 V, ss_hot | 2.27 V, ss_hot | met |
-| Supply, TLP supply to ground (`zap_ds`) | at most 4.0 V | 2.13 V | 2.34 V, ss_hot | 2.34 V, ss_hot | met |
-| Input gate, positive TLP (`zap_ps`) | at most 4.5 V | 2.93 V | 2.99 V, ss_cold | 2.99 V, ss_cold | met |
-| Input gate, negative TLP (`zap_ns`) | at least -1.5 V | -0.86 V | -0.91 V, ff_cold | -0.91 V, ff_cold | met |
-| Clamp hold time (`hold`) | at least 300 ns | 1674 ns | 1227 ns, ff_cold | 1164 ns, ff_cold | met |
-| Clamp hold time, 10 mismatch samples | at least 300 ns | | 1220 ns, ff_cold | 1156 ns, ff_cold | met |
-| Clamp current, power-up ramp (`powerup`) | at most 5 mA | 0.93 uA | 1.07 uA, ss_cold | 0.90 uA, ss_cold | met |
-| Clamp current, 0.2 V step (`step`) | at most 5 mA | 68 uA | 73 uA, ss_hot | 54 uA, ss_hot | met |
-| Supply leakage, 1.8 V, 27 C, tt (`leak`) | at most 200 nA | 1.41 nA | | 1.38 nA | met |
-| Supply leakage, 1.98 V, 85 C, ff (`leak`) | at most 20 uA | | 92.7 nA, ff_hot | 92.2 nA, ff_hot | met |
-| Pad leakage, 1.98 V, 85 C (`leak`) | at most 1 nA | 0.18 nA | 0.18 nA, every corner | 0.18 nA | met |
-| Worst supply over six modes (`modes`) | at most 4.0 V | 2.13 V | 2.34 V, ss_hot | 2.34 V, ss_hot | met |
-| Model against transistors (`model`, every corner in the datasheet) | at most 10 % | 0.06 % | 0.26 %, ss_cold (`make model`) | | met |
-| Supply, 1.2 ns TLP (`zap_fast`, stretch) | at most 5.0 V | 3.68 V | 3.88 V, ss_hot | 3.78 V, ss_hot | printed |
-| Added pad capacitance (`pad_cap`, stretch) | at most 1.5 pF | 0.90 pF | 1.04 pF, ss_hot | 1.04 pF, ss_hot | printed |
-| Largest TLP current at a 4.0 V supply (`make records`, datasheet) | | 3.79 A | 3.56 A, ff_hot | | recorded |
+| Row | Limit | tt, extracted | Worst, extracted | Worst, extracted core | Worst, schematic | Sign-off |
+|---|---|---|---|---|---|---|
+| Supply, TLP pad to ground (`zap_ps`) | at most 4.0 V | 2.05 V | 2.17 V, ss_hot | 2.27 V, ss_hot | 2.17 V, ss_hot | met |
+| Supply, TLP supply to ground (`zap_ds`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot | 2.34 V, ss_hot | 2.25 V, ss_hot | met |
+| Input gate, positive TLP (`zap_ps`) | at most 4.5 V | 3.06 V | 3.13 V, ss_cold | 2.99 V, ss_cold | 3.13 V, ss_cold | met |
+| Input gate, negative TLP (`zap_ns`) | at least -1.5 V | -1.00 V | -1.03 V, ss_cold | -0.91 V, ff_cold | -1.03 V, ss_cold | met |
+| Clamp hold time (`hold`) | at least 300 ns | 1679 ns | 1227 ns, ff_cold | 1227 ns, ff_cold | 1164 ns, ff_cold | met |
+| Clamp hold time, 10 mismatch samples | at least 300 ns | | 1224 ns, ff_cold | 1220 ns, ff_cold | | met |
+| Clamp current, power-up ramp (`powerup`) | at most 5 mA | 1.00 uA | 1.14 uA, ss_cold | 1.07 uA, ss_cold | 0.94 uA, ss_cold | met |
+| Clamp current, 0.2 V step (`step`) | at most 5 mA | 83 uA | 87 uA, ss_hot | 73 uA, ss_hot | 61 uA, ss_hot | met |
+| Supply leakage, 1.8 V, 27 C, tt (`leak`) | at most 200 nA | 1.42 nA | | 1.41 nA | 1.38 nA | met |
+| Supply leakage, 1.98 V, 85 C, ff (`leak`) | at most 20 uA | | 92.7 nA, ff_hot | 92.7 nA, ff_hot | 92.2 nA, ff_hot | met |
+| Pad leakage, 1.98 V, 85 C (`leak`) | at most 1 nA | 0.042 nA | 0.042 nA, every corner | 0.18 nA | 0.032 nA | met |
+| Worst supply over six modes (`modes`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot | 2.34 V, ss_hot | 2.25 V, ss_hot | met |
+| Model against transistors (`model`, every corner in the datasheet) | at most 10 % | 0.03 % | 0.25 %, ss_cold (`make model`) | 0.26 %, ss_cold | | met |
+| Supply, 1.2 ns TLP (`zap_fast`, stretch) | at most 5.0 V | 3.62 V | 3.83 V, ss_hot | 3.88 V, ss_hot | 3.73 V, ss_hot | printed |
+| Added pad capacitance (`pad_cap`, stretch) | at most 1.5 pF | 1.06 pF | 1.14 pF, ss_hot | 1.04 pF, ss_hot | 0.71 pF, ss_hot | printed |
+| Largest TLP current at a 4.0 V supply (`make records`, datasheet) | | 4.80 A | 3.61 A, ff_hot | 3.56 A, ff_hot | | recorded |
+
+Drawing the diodes and the guard, and with them the contacts that the first
+lumps left out, moved three things. The supply reads about 0.1 V lower,
+because the schematic now puts the supply pins beside the clamp array, as
+drawn, so the VDD rail from the diodes lies on the pad's side of the
+measurement. The input gate moves out by 0.1 V at both polarities, because
+the guard now taps the rails beside the diodes and its small diodes carry
+4.1 and 16.1 ohm of contacts. The pad capacitance grows by 0.1 pF with the
+bond pad and the routes, although the diodes' stripes are half as wide as
+planned. The schematic column drops the leaves' wiring, which explains its
+lower capacitance and step current. The design notes give each of these.
 
 Each drawn block has its own row in its own configuration, loaded by its
 next stage, from `signoff run signoff/CELL.toml` (extracted) and
-`signoff sim ... --schematic`:
+`signoff sim ... --schematic`. The assembled cell's row is judged on the
+flat extraction of the whole drawn cell, bond pad and routes included:
 
 | Block row | Limit | Worst, extracted | Worst, schematic | Sign-off |
 |---|---|---|---|---|
 | Detector time constant (`tau`) | at least 500 ns | 926 ns, ff_cold | 886 ns, ff_cold | pass |
 | Supply in the first 2 ns, drawn inverter (`edge`) | at most 3.0 V | 1.64 V, ss_cold | 1.64 V, ss_cold | pass |
-| Clamp unit drop at 150 mA (`drop`) | at most 2.5 V | 2.08 V, ss_hot | 2.08 V, ss_hot | pass |
+| Clamp unit drop at 150 mA, its own metal and contacts (`drop`) | at most 2.5 V | 2.26 V, ss_hot | 2.26 V, ss_hot | pass |
+| Primary diodes' capacitance at half supply (`diode_cap`) | at most 1.2 pF | 0.965 pF, ss_hot | 0.545 pF, ss_hot | pass |
+| CORE above VDD at 1 mA through R_ser (`guard`) | at most 1.0 V | 0.983 V, ss_cold and ff_cold | 0.983 V, ss_cold | pass |
+| Whole cell's added pad capacitance, flat extraction (`pad_cap` in `ain_pad_cell`) | at most 1.5 pF | 1.07 pF, ss_hot | 0.58 pF, ss_hot (LVS view, no wiring) | pass |
+| Assembled cell's area (goal) | at most 15,000 um^2 | 13,616 um^2 | | pass |
 
-Every zap run delivered at least 1.41 A. Beyond the rated pulse, the supply
-reaches 4.0 V at 3.79 A at tt and 3.56 A at ff_hot, and the input gate
-reaches 4.5 V a little earlier, at 3.50 A and 3.45 A (`make records`,
-extracted core). The supply of each stress mode at
-tt (extracted) is 2.08 V (pad positive to ground), 0.20 V (pad negative to
-ground), 0.42 V (pad positive to supply), 2.08 V (pad negative to supply),
-2.13 V (supply positive) and 1.39 V (supply negative, a magnitude). The same
+Every zap run delivered at least 1.39 A. Beyond the rated pulse, the supply
+reaches 4.0 V at 4.80 A at tt and 3.61 A at ff_hot, and the input gate
+reaches 4.5 V earlier, at 3.18 A and 3.04 A (`make records`, extracted
+leaves). The supply of each stress mode at tt is in the datasheet. The
 blocks' rows at eight crossings of the ranges (slow and cold at 1.98 V, fast
 and hot at 1.62 V, passives against transistors, typical at both
 temperature ends) are in `doc/crossings.rst`, and all of them are met.
 
 `signoff run` ends in SIGNOFF PASS on every configuration in `signoff/`
-(`ain_pad`, `rc_detector`, `trigger_inverter` and `clamp_unit`), and
-`signoff/pending` is empty. The three planted faults are caught: the
-reversed guard diode by the pad leakage row, the clamp units gated from TRIG
-by the supply leakage row and by the model's width test, which prints the
-model's supply moving from 2.085 V to 3.014 V, and the drain vias left out
-of the clamp unit by LVS. The release
-run, `signoff run signoff/ain_pad.toml --release`, ended with this line
-(1 min 59 s on 8 cores):
+(`ain_pad`, `ain_pad_cell`, `primary_diodes`, `secondary_guard`,
+`rc_detector`, `trigger_inverter` and `clamp_unit`), and `signoff/pending`
+is empty. The five planted faults are caught: the reversed guard diode,
+now drawn in the guard's layout, by the pad leakage row (37 uA) and by the
+guard's LVS; the clamp units gated from TRIG by the supply leakage row and by
+the model's width test, which prints the model's supply moving from 2.085 V
+to 3.014 V; the drain vias left out of the clamp unit by its LVS; and one
+clamp unit's VSS strap left off the assembled cell by its LVS. The release
+run, `signoff run signoff/ain_pad.toml --release`, ended with this line:
 
-    SIGNOFF PASS ain_pad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    RELEASE_LINE
 
 The kit's stress model (length of diffusion) is not included in any
 figure, because Magic does not extract `sa`, `sb` and `sd`. The design
@@ -99,23 +123,28 @@ notes estimate it at 5% to 11% less leakage and drive.
 
 ## Blocks
 
-Each block is a hand-written SPICE subcircuit in `cells/`. The drawn ones
-have a klayout.db script in `layout/` and a picture in `doc/`.
+Each block is a hand-written SPICE subcircuit in `cells/`, drawn by a
+klayout.db script in `layout/` with a picture in `doc/`. `layout/ain_pad.py`
+assembles the whole cell as one macro with its bond pad and writes its LEF
+abstract, and `layout/lvs_view.py` derives the cell's LVS view from
+`cells/ain_pad.spice` with the lumps shorted.
 
 | Block | Ports | Devices | Drawn |
 |---|---|---|---|
-| `primary_diodes` | PAD VDD VSS | pd2nw_05v5 300 um^2, pw2nd_05v5 600 um^2, stripes | |
-| `secondary_guard` | PAD CORE VDD VSS | res_generic_po 1 kohm, two 8 um^2 5 V diodes | |
+| `primary_diodes` | PAD VDD VSS | pd2nw_05v5 152.5 um^2 and pw2nd_05v5 305 um^2, 10 and 20 stripes of 0.5 x 30.5 um, a double guard ring, PAD on a met4 plate | 71.9 x 62.0 um |
+| `secondary_guard` | PAD CORE VDD VSS | res_generic_po 1 kohm in two legs, d_up 32 um^2 and d_dn 8 um^2 5 V diodes in their rings | 10.3 x 24.0 um |
 | `rc_detector` | VDD TRIG VSS | res_high_po 310 kohm in 8 segments, cap_mim_m3_1 3.2 pF in two plates | 67.3 x 42.7 um |
 | `trigger_inverter` | TRIG GATE VDD VSS | pfet_01v8 300/0.18, nfet_01v8 30/0.18 | 17.6 x 35.3 um |
 | `clamp_unit` | VDD GATE VSS | nfet_01v8, 20 fingers of 15/0.18, P+ ring | 17.7 x 19.8 um |
-| `rail_clamp` | VDD VSS | detector, inverter, 10 clamp units | |
-| `ain_pad` | PAD CORE VDD VSS | the above, rail, strap and well lumps | |
+| `rail_clamp` | VDD VSS | detector, inverter, 10 clamp units, route loads | placed in `ain_pad` |
+| `ain_pad` | PAD CORE VDD VSS | the above, a 59 x 59 um met5 bond pad, rail, strap, contact and well lumps | 75 x 181.55 um, 13,616 um^2 |
 
-The rail lumps come from the metal widths and the drawn clamp straps, and
-the primary diodes get a well spreading resistance, because the kit's 5 V
-diode model has almost no series resistance. Both, and the estimated wire
-loads, are computed in comments in `cells/`. The design review is in
+The lumps come from the drawn metal, with the contacts of each path counted
+at the kit's resistance per cut, and the primary diodes get a well
+spreading resistance, because the kit's 5 V diode model has almost no
+series resistance. Each is computed in a comment in `cells/ain_pad.spice`.
+The wire loads between the blocks come from the assembled cell's flat
+extraction less those of its leaves. The design review is in
 `doc/design_review.rst` and the failures met on the way, with their fixes,
 in `doc/design_notes.rst`.
 
@@ -140,7 +169,7 @@ machine, along with ngspice, Magic, Netgen, KLayout's Python module
 (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. Python packages are
 installed by the Makefile.
 
-    make signoff    # draws the core, then signoff run signoff/ain_pad.toml
+    make signoff    # draws every block, then signoff run signoff/ain_pad.toml
     make test       # own measurement tests, then signoff run on every configuration
 
 `.ci/run` installs what it uses and calls `make test`. In a clean clone on
@@ -151,7 +180,8 @@ corner (six runs of about 7 s). While designing, `make bench BENCH=hold
 CORNER=ff_cold` runs one bench at one corner, `make corners` (or
 `make corners VIEW=schematic`) runs every bench at every corner into
 `build/corners/`, `make crossings` writes `doc/crossings.rst`, and
-`make layout` writes `build/layout/CELL.gds`. The datasheet's records run
+`make layout` writes `build/layout/CELL.gds` for every leaf and the
+assembled cell, `build/layout/ain_pad.lef` and `build/lvs/ain_pad.spice`. The datasheet's records run
 outside CI: `make model` runs the model bench at every corner into
 `build/model/`, `make records` runs the transistor points of the curves
 (`records/`, about 7 minutes) and writes `records/summary.csv`, and after
