@@ -87,3 +87,49 @@ def cut_array(cell, layout, name, left, bottom, right, top, size, pitch):
     for x in cuts(left, right, size, pitch):
         for y in cuts(bottom, top, size, pitch):
             box(cell, layout, name, x, y, x + size, y + size)
+
+
+# tap rings, 0.41 um wide, contacted on li1 and met1
+TAP = 0.41
+CUT = 0.17
+LICON_PITCH = 0.34
+MCON_PITCH = 0.36
+IMPLANT_OVER = 0.125
+
+
+def ring(cell, layout, left, bottom, right, top):
+    """A contacted tap ring, outer edges given; returns the inner box."""
+    sides = [
+        (left, bottom, right, bottom + TAP),
+        (left, top - TAP, right, top),
+        (left, bottom, left + TAP, top),
+        (right - TAP, bottom, right, top),
+    ]
+    for side in sides:
+        for name in ("tap", "li1", "met1"):
+            box(cell, layout, name, *side)
+
+    # contacts, kept clear of the corners
+    for y in (bottom, top - TAP):
+        cut_array(cell, layout, "licon", left + 0.12, y + 0.12, right - 0.12, y + TAP - 0.12,
+                  CUT, LICON_PITCH)
+        cut_array(cell, layout, "mcon", left + 0.12, y + 0.12, right - 0.12, y + TAP - 0.12,
+                  CUT, MCON_PITCH)
+    for x in (left, right - TAP):
+        cut_array(cell, layout, "licon", x + 0.12, bottom + TAP + 0.12, x + TAP - 0.12,
+                  top - TAP - 0.12, CUT, LICON_PITCH)
+        cut_array(cell, layout, "mcon", x + 0.12, bottom + TAP + 0.12, x + TAP - 0.12,
+                  top - TAP - 0.12, CUT, MCON_PITCH)
+    return left + TAP, bottom + TAP, right - TAP, top - TAP
+
+
+def ring_implants(cell, layout, outer, inner, ring_layer, core_layer):
+    """The ring's implant around the tap, and the other one over everything inside."""
+    left, bottom, right, top = outer
+    a, b, c, d = inner
+    grow = IMPLANT_OVER
+    box(cell, layout, ring_layer, left - grow, bottom - grow, right + grow, b + grow)
+    box(cell, layout, ring_layer, left - grow, d - grow, right + grow, top + grow)
+    box(cell, layout, ring_layer, left - grow, b + grow, a + grow, d - grow)
+    box(cell, layout, ring_layer, c - grow, b + grow, right + grow, d - grow)
+    box(cell, layout, core_layer, a + grow, b + grow, c - grow, d - grow)

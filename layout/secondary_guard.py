@@ -6,7 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import box, cut_array, new_layout, port  # noqa: E402
+from layers import (CUT, LICON_PITCH, MCON_PITCH, TAP, box, cut_array, new_layout, port, ring,  # noqa: E402
+                    ring_implants)
 
 # R_ser, two legs of w 2, l 20.15 joined on met1 at their lower heads
 LEG_WIDTH = 2.0
@@ -15,9 +16,6 @@ LEG_GAP = 1.0
 HEAD = 0.6  # poly beyond the marker, holding one row of contacts
 
 # contacts and vias
-CUT = 0.17
-LICON_PITCH = 0.34
-MCON_PITCH = 0.36
 VIA = 0.15
 VIA_PITCH = 0.32
 VIA2 = 0.2
@@ -26,10 +24,8 @@ VIA2_PITCH = 0.4
 # diodes (width, length) as in the schematic, and their rings
 UP_DIODE = (2.0, 16.0)
 DOWN_DIODE = (2.0, 4.0)
-TAP = 0.41
 DIFF_TO_TAP = 0.4
 WELL_OVER_TAP = 0.18
-IMPLANT_OVER = 0.125
 DIODE_MARK = (81, 23)  # the kit's diode marker
 
 # placement
@@ -72,42 +68,6 @@ def leg(cell, layout, left, bottom):
     head(cell, layout, left, body_top, right, body_top + HEAD)
 
 
-def ring(cell, layout, left, bottom, right, top):
-    """A contacted tap ring on li1 and met1, outer edges given; returns the inner box."""
-    sides = [
-        (left, bottom, right, bottom + TAP),
-        (left, top - TAP, right, top),
-        (left, bottom, left + TAP, top),
-        (right - TAP, bottom, right, top),
-    ]
-    for side in sides:
-        for name in ("tap", "li1", "met1"):
-            box(cell, layout, name, *side)
-    for y in (bottom, top - TAP):
-        cut_array(cell, layout, "licon", left + 0.12, y + 0.12, right - 0.12, y + TAP - 0.12,
-                  CUT, LICON_PITCH)
-        cut_array(cell, layout, "mcon", left + 0.12, y + 0.12, right - 0.12, y + TAP - 0.12,
-                  CUT, MCON_PITCH)
-    for x in (left, right - TAP):
-        cut_array(cell, layout, "licon", x + 0.12, bottom + TAP + 0.12, x + TAP - 0.12,
-                  top - TAP - 0.12, CUT, LICON_PITCH)
-        cut_array(cell, layout, "mcon", x + 0.12, bottom + TAP + 0.12, x + TAP - 0.12,
-                  top - TAP - 0.12, CUT, MCON_PITCH)
-    return left + TAP, bottom + TAP, right - TAP, top - TAP
-
-
-def implants(cell, layout, outer, inner, ring_layer, core_layer):
-    """The ring's implant around the tap, and the other one over everything inside."""
-    left, bottom, right, top = outer
-    a, b, c, d = inner
-    grow = IMPLANT_OVER
-    box(cell, layout, ring_layer, left - grow, bottom - grow, right + grow, b + grow)
-    box(cell, layout, ring_layer, left - grow, d - grow, right + grow, top + grow)
-    box(cell, layout, ring_layer, left - grow, b + grow, a + grow, d - grow)
-    box(cell, layout, ring_layer, c - grow, b + grow, right + grow, d - grow)
-    box(cell, layout, core_layer, a + grow, b + grow, c - grow, d - grow)
-
-
 def diode(cell, layout, left, top, size, ring_layer, core_layer):
     """A diode of size (width, length) in its own tap ring, upper left corner of the ring given.
 
@@ -116,7 +76,7 @@ def diode(cell, layout, left, top, size, ring_layer, core_layer):
     margin = TAP + DIFF_TO_TAP
     outer = (left, top - size[1] - 2 * margin, left + size[0] + 2 * margin, top)
     inner = ring(cell, layout, *outer)
-    implants(cell, layout, outer, inner, ring_layer, core_layer)
+    ring_implants(cell, layout, outer, inner, ring_layer, core_layer)
     junction = (inner[0] + DIFF_TO_TAP, inner[1] + DIFF_TO_TAP,
                 inner[2] - DIFF_TO_TAP, inner[3] - DIFF_TO_TAP)
     box(cell, layout, "diff", *junction)

@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import box, cut_array, new_layout, port  # noqa: E402
+from layers import (CUT, LICON_PITCH, MCON_PITCH, TAP, box, cut_array, new_layout, port, ring,  # noqa: E402
+                    ring_implants)
 
 # devices
 GATE_LENGTH = 0.18
@@ -15,17 +16,12 @@ PMOS_FINGERS = 20
 NMOS_FINGERS = 2
 
 # contacts and vias
-CUT = 0.17
-LICON_PITCH = 0.34
-MCON_PITCH = 0.36
 VIA = 0.15
 VIA_PITCH = 0.32
 
 # rings and spacings
-TAP = 0.41
 DIFF_TO_TAP = 0.4
 WELL_OVER_TAP = 0.18
-IMPLANT_OVER = 0.125
 POLY_BAR_GAP = 0.35  # gate poly from the diffusion down or up to its bar
 POLY_BAR = 0.45
 BAR_TO_TAP = 0.3
@@ -102,45 +98,6 @@ def row(cell, layout, left, bottom, fingers, bar_below):
     return spans, bar_metal, (left, bottom, right, top)
 
 
-def ring(cell, layout, left, bottom, right, top):
-    """A contacted tap ring on li1 and met1, outer edges given."""
-    inner = (left + TAP, bottom + TAP, right - TAP, top - TAP)
-    sides = [
-        (left, bottom, right, bottom + TAP),
-        (left, top - TAP, right, top),
-        (left, bottom, left + TAP, top),
-        (right - TAP, bottom, right, top),
-    ]
-    for side in sides:
-        for name in ("tap", "li1", "met1"):
-            box(cell, layout, name, *side)
-
-    # contacts, kept clear of the corners
-    for y in (bottom, top - TAP):
-        cut_array(cell, layout, "licon", left + 0.12, y + 0.12, right - 0.12,
-                  y + TAP - 0.12, CUT, LICON_PITCH)
-        cut_array(cell, layout, "mcon", left + 0.12, y + 0.12, right - 0.12,
-                  y + TAP - 0.12, CUT, MCON_PITCH)
-    for x in (left, right - TAP):
-        cut_array(cell, layout, "licon", x + 0.12, bottom + TAP + 0.12,
-                  x + TAP - 0.12, top - TAP - 0.12, CUT, LICON_PITCH)
-        cut_array(cell, layout, "mcon", x + 0.12, bottom + TAP + 0.12,
-                  x + TAP - 0.12, top - TAP - 0.12, CUT, MCON_PITCH)
-    return inner
-
-
-def implants(cell, layout, outer, inner, ring_layer, core_layer):
-    """The ring's implant around the tap, and the other one over everything inside."""
-    left, bottom, right, top = outer
-    a, b, c, d = inner
-    grow = IMPLANT_OVER
-    box(cell, layout, ring_layer, left - grow, bottom - grow, right + grow, b + grow)
-    box(cell, layout, ring_layer, left - grow, d - grow, right + grow, top + grow)
-    box(cell, layout, ring_layer, left - grow, b + grow, a + grow, d - grow)
-    box(cell, layout, ring_layer, c - grow, b + grow, right + grow, d - grow)
-    box(cell, layout, core_layer, a + grow, b + grow, c - grow, d - grow)
-
-
 def vias(cell, layout, left, bottom, right, top):
     """A via array in the overlap of met1 and met2, with the enclosures."""
     cut_array(cell, layout, "via", left + 0.055, bottom + 0.085, right - 0.055,
@@ -162,7 +119,7 @@ def draw(layout):
                                  NMOS_FINGERS, bar_below=False)
     p_ring_outer = (0.0, 0.0, cell_width, nmos_bottom + FINGER + below_bar)
     p_ring_inner = ring(cell, layout, *p_ring_outer)
-    implants(cell, layout, p_ring_outer, p_ring_inner, "psdm", "nsdm")
+    ring_implants(cell, layout, p_ring_outer, p_ring_inner, "psdm", "nsdm")
 
     # PMOS in its well above, its gate bar below the row
     well_bottom = p_ring_outer[3] + WELL_TO_PTAP
@@ -173,7 +130,7 @@ def draw(layout):
                     cell_width - WELL_OVER_TAP,
                     pmos_bottom + FINGER + DIFF_TO_TAP + TAP)
     n_ring_inner = ring(cell, layout, *n_ring_outer)
-    implants(cell, layout, n_ring_outer, n_ring_inner, "nsdm", "psdm")
+    ring_implants(cell, layout, n_ring_outer, n_ring_inner, "nsdm", "psdm")
     well_top = n_ring_outer[3] + WELL_OVER_TAP
     box(cell, layout, "nwell", 0.0, well_bottom, cell_width, well_top)
 
