@@ -80,12 +80,12 @@ rstrap_vss VSS vss_clamp 0.059
 * its five leaves (signoff extract of signoff/ain_pad_cell.toml and of each
 * leaf's configuration)
 * PAD: the met5 bond pad, its strips and the PAD tongue to R_ser
-cwire_pad_vdd PAD vdd_diodes 52f
-cwire_pad_vss PAD vss_diodes 62f
+cwire_pad_vdd PAD vdd_diodes 23.5f
+cwire_pad_vss PAD vss_diodes 21.8f
 * CORE: met2 from the guard down the cell's side to the core edge, 127 um
-cwire_core CORE VSS 16.4f
+cwire_core CORE VSS 16.3f
 * the met5 VDD plate over the met4 VSS plate of the array, and the buses
-cwire_vdd VDD VSS 458f
+cwire_vdd VDD VSS 443f
 
 xclamp vdd_clamp vss_clamp rail_clamp
 

@@ -157,15 +157,15 @@ it.
      - at least 300 ns
      - extracted, 10 mismatch samples
    * - peak clamp current, 0 to 1.98 V supply ramp in 20 us
-     - 0.959 uA, ff_hot
+     - 0.956 uA, ff_hot
      - 1 uA
      - 1.14 uA, ss_cold
      - at most 5 mA
      - extracted
    * - peak clamp current, 0.2 V supply step with 10 ns edges
-     - 78.9 uA, ff_cold
-     - 83.2 uA
-     - 87.4 uA, ss_hot
+     - 78.2 uA, ff_cold
+     - 82.5 uA
+     - 86.8 uA, ss_hot
      - at most 5 mA
      - extracted
    * - supply-to-ground leakage, 1.8 V, 27 C
@@ -205,15 +205,15 @@ it.
      - at most 10 %
      - model against extracted
    * - protected supply, 1.2 ns TLP with 100 ps rise (stretch)
-     - 3.34 V, ff_cold
+     - 3.33 V, ff_cold
      - 3.62 V
      - 3.83 V, ss_hot
      - at most 5 V
      - extracted
    * - capacitance the cell adds to the pad, extracted (stretch)
-     - 0.975 pF, ff_cold
-     - 1.06 pF
-     - 1.14 pF, ss_hot
+     - 0.906 pF, ff_cold
+     - 0.988 pF
+     - 1.07 pF, ss_hot
      - at most 1.5 pF
      - extracted
 
@@ -296,8 +296,8 @@ is given as a magnitude.
      - PAD -
      - VSS
      - D_dn
-     - 0.39 V
-     - 0.45 V, ss_hot
+     - 0.38 V
+     - 0.43 V, ss_hot
    * - PD
      - PAD +
      - VDD
@@ -469,8 +469,8 @@ transient of the same run (``make model``, extracted leaves):
      - 2.047 V
      - 0.03 %
      - 4.86 A
-     - 1.057 pF
-     - 1.057 pF
+     - 0.988 pF
+     - 0.988 pF
      - 0.042 nA
      - 0.032 nA
      - 4.07 nV/rtHz
@@ -479,8 +479,8 @@ transient of the same run (``make model``, extracted leaves):
      - 2.171 V
      - 0.18 %
      - 4.98 A
-     - 1.140 pF
-     - 1.140 pF
+     - 1.071 pF
+     - 1.071 pF
      - 0.042 nA
      - 0.032 nA
      - 4.93 nV/rtHz
@@ -489,8 +489,8 @@ transient of the same run (``make model``, extracted leaves):
      - 2.016 V
      - 0.25 %
      - 6.66 A
-     - 1.118 pF
-     - 1.118 pF
+     - 1.049 pF
+     - 1.049 pF
      - 0.042 nA
      - 0.032 nA
      - 3.96 nV/rtHz
@@ -499,8 +499,8 @@ transient of the same run (``make model``, extracted leaves):
      - 2.093 V
      - 0.07 %
      - 3.64 A
-     - 0.990 pF
-     - 0.990 pF
+     - 0.921 pF
+     - 0.921 pF
      - 0.042 nA
      - 0.032 nA
      - 4.24 nV/rtHz
@@ -509,8 +509,8 @@ transient of the same run (``make model``, extracted leaves):
      - 1.921 V
      - 0.20 %
      - 4.33 A
-     - 0.975 pF
-     - 0.975 pF
+     - 0.906 pF
+     - 0.906 pF
      - 0.042 nA
      - 0.032 nA
      - 3.40 nV/rtHz

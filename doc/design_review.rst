@@ -229,8 +229,8 @@ come from the same runs with all five leaves drawn and extracted.
        extraction.
      - ``signoff run signoff/primary_diodes.toml``: DRC and LVS pass, and the
        block's capacitance row is at most 0.965 pF (ss_hot). ``pad_cap`` on
-       the whole cell: 1.14 pF at ss_hot against 1.03 pF with the schematic
-       diodes.
+       the whole cell: 1.07 pF at ss_hot against 1.04 pF with the schematic
+       diodes and their estimated loads.
    * - 23
      - medium
      - Extraction gives capacitance only, and the lumps held metal alone.

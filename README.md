@@ -41,11 +41,11 @@ table below is its summary. All five leaves are drawn and every row is
 simulated on their extracted netlists (capacitance only), with the buses,
 straps, contacts and routes between them as lumps and wire loads in
 `cells/ain_pad.spice` and `cells/rail_clamp.spice`, taken from the drawn
-cell. The columns come from `make corners` on the drawn leaves and
-`make corners VIEW=schematic`, which run `signoff sim` on every bench at
-every corner, and `signoff run signoff/ain_pad.toml` judged the same
-extracted netlists and met every row. The column "extracted core" keeps the
-worst figures of the same runs before the diodes and the guard were drawn
+cell. The extracted columns come from `signoff run signoff/ain_pad.toml`,
+which met every row, and the schematic column from
+`make corners VIEW=schematic`, which runs `signoff sim --schematic` on every
+bench at every corner. The column "extracted core" keeps the worst figures
+of `make corners` before the diodes and the guard were drawn
 (detector, inverter and clamp unit extracted, diodes, guard and rails as
 schematic with estimated loads), so the effect of drawing them shows. The
 corners are those of the lock: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C),
@@ -66,8 +66,8 @@ ss_cold (1.62 V, -20 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -20 C).
 | Pad leakage, 1.98 V, 85 C (`leak`) | at most 1 nA | 0.042 nA | 0.042 nA, every corner | 0.18 nA | 0.032 nA | met |
 | Worst supply over six modes (`modes`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot | 2.34 V, ss_hot | 2.25 V, ss_hot | met |
 | Model against transistors (`model`, every corner in the datasheet) | at most 10 % | 0.03 % | 0.25 %, ss_cold (`make model`) | 0.26 %, ss_cold | | met |
-| Supply, 1.2 ns TLP (`zap_fast`, stretch) | at most 5.0 V | 3.62 V | 3.83 V, ss_hot | 3.88 V, ss_hot | 3.73 V, ss_hot | printed |
-| Added pad capacitance (`pad_cap`, stretch) | at most 1.5 pF | 1.06 pF | 1.14 pF, ss_hot | 1.04 pF, ss_hot | 0.71 pF, ss_hot | printed |
+| Supply, 1.2 ns TLP (`zap_fast`, stretch) | at most 5.0 V | 3.62 V | 3.83 V, ss_hot | 3.88 V, ss_hot | 3.75 V, ss_hot | printed |
+| Added pad capacitance (`pad_cap`, stretch) | at most 1.5 pF | 0.99 pF | 1.07 pF, ss_hot | 1.04 pF, ss_hot | 0.64 pF, ss_hot | printed |
 | Largest TLP current at a 4.0 V supply (`make records`, datasheet) | | 4.80 A | 3.61 A, ff_hot | 3.56 A, ff_hot | | recorded |
 
 Drawing the diodes and the guard, and with them the contacts that the first
@@ -76,9 +76,9 @@ because the schematic now puts the supply pins beside the clamp array, as
 drawn, so the VDD rail from the diodes lies on the pad's side of the
 measurement. The input gate moves out by 0.1 V at both polarities, because
 the guard now taps the rails beside the diodes and its small diodes carry
-4.1 and 16.1 ohm of contacts. The pad capacitance grows by 0.1 pF with the
-bond pad and the routes, although the diodes' stripes are half as wide as
-planned. The schematic column drops the leaves' wiring, which explains its
+4.1 and 16.1 ohm of contacts. The pad capacitance grows by only 0.03 pF
+with the bond pad and the routes, because the diodes' stripes are half as
+wide as planned. The schematic column drops the leaves' wiring, which explains its
 lower capacitance and step current. The design notes give each of these.
 
 Each drawn block has its own row in its own configuration, loaded by its
@@ -96,7 +96,11 @@ flat extraction of the whole drawn cell, bond pad and routes included:
 | Whole cell's added pad capacitance, flat extraction (`pad_cap` in `ain_pad_cell`) | at most 1.5 pF | 1.07 pF, ss_hot | 0.58 pF, ss_hot (LVS view, no wiring) | pass |
 | Assembled cell's area (goal) | at most 15,000 um^2 | 13,616 um^2 | | pass |
 
-Every zap run delivered at least 1.39 A. Beyond the rated pulse, the supply
+The whole drawn cell adds 0.99 pF to PAD at tt, 1.07 pF at ss_hot, 1.05 pF
+at ss_cold, 0.92 pF at ff_hot and 0.91 pF at ff_cold on its flat
+extraction, within 2 fF of the leaves' extractions with the route loads of
+`cells/ain_pad.spice` in `ain_pad.toml`, which were taken from it. Every zap run delivered at least
+1.39 A. Beyond the rated pulse, the supply
 reaches 4.0 V at 4.80 A at tt and 3.61 A at ff_hot, and the input gate
 reaches 4.5 V earlier, at 3.18 A and 3.04 A (`make records`, extracted
 leaves). The supply of each stress mode at tt is in the datasheet. The
@@ -115,7 +119,7 @@ to 3.014 V; the drain vias left out of the clamp unit by its LVS; and one
 clamp unit's VSS strap left off the assembled cell by its LVS. The release
 run, `signoff run signoff/ain_pad.toml --release`, ended with this line:
 
-    RELEASE_LINE
+    SIGNOFF PASS ain_pad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 The kit's stress model (length of diffusion) is not included in any
 figure, because Magic does not extract `sa`, `sb` and `sd`. The design
