@@ -389,3 +389,18 @@ they carry 1.31 A.
 ``signoff extract`` alone does not report the planted missing VSS strap,
 because Magic joins the unit to VSS through the substrate. The full lvs
 check of ``signoff run`` reports it, so that fault is judged there.
+
+Route loads from a stale extraction
+-----------------------------------
+
+The first route loads in ``cells/ain_pad.spice`` gave PAD 52 fF to VDD and
+62 fF to VSS, and the whole-cell ``pad_cap`` then read 1.14 pF at ss_hot,
+0.07 pF above the assembled cell's own flat extraction.
+
+Cause: they were taken from ``build/extracted/ain_pad.spice`` as the
+assembly's first ``signoff extract`` had left it, with the diodes' first
+drawing (1 um stripes) inside, less the current diodes' extraction.
+
+Fix: the assembled cell was extracted again and the loads taken anew (PAD
+23.5 fF to VDD and 21.8 fF to VSS). The whole-cell ``pad_cap`` now agrees
+with the flat extraction within 2 fF at every corner.
