@@ -176,21 +176,22 @@ installed by the Makefile.
     make signoff    # draws every block, then signoff run signoff/ain_pad.toml
     make test       # own measurement tests, then signoff run on every configuration
 
-`.ci/run` installs what it uses and calls `make test`. In a clean clone on
-8 cores it took 2 min 7 s with 159 tests, including the `model` bench (about
-12 s a corner). One whole `signoff run signoff/ain_pad.toml` takes
-about 1 min 45 s on 8 cores, and `modes`, the longest bench, about 44 s a
-corner (six runs of about 7 s). While designing, `make bench BENCH=hold
-CORNER=ff_cold` runs one bench at one corner, `make corners` (or
-`make corners VIEW=schematic`) runs every bench at every corner into
-`build/corners/`, `make crossings` writes `doc/crossings.rst`, and
-`make layout` writes `build/layout/CELL.gds` for every leaf and the
-assembled cell, `build/layout/ain_pad.lef` and `build/lvs/ain_pad.spice`. The datasheet's records run
-outside CI: `make model` runs the model bench at every corner into
-`build/model/`, `make records` runs the transistor points of the curves
-(`records/`, about 7 minutes) and writes `records/summary.csv`, and after
-`make test`, `make datasheet` draws the curves and the core and fills the
-datasheet's tables.
+`.ci/run` installs what it uses and calls `make test`. In a clean clone on 8
+cores with an empty HOME it took 3 min 19 s with 193 tests and the seven
+configurations, including the `model` bench (about 12 s a corner). One whole
+`signoff run signoff/ain_pad.toml` takes about 2 min 10 s on 8 cores, and
+`modes`, the longest bench, about 44 s a corner (six runs of about 7 s).
+While designing, `make bench BENCH=hold CORNER=ff_cold` runs one bench at
+one corner, `make corners` (or `make corners VIEW=schematic`) runs every
+bench at every corner into `build/corners/`, `make crossings` writes
+`doc/crossings.rst`, and `make layout` writes `build/layout/CELL.gds` for
+every leaf and the assembled cell, `build/layout/ain_pad.lef` and
+`build/lvs/ain_pad.spice`. The datasheet's records run outside CI: `make
+model` runs the model bench at every corner into `build/model/`, `make
+records` runs the transistor points of the curves (`records/`, about 10
+minutes with two runs at once) and writes `records/summary.csv`, and after
+`make test`, `make datasheet` draws the curves and the layout pictures and
+fills the datasheet's tables.
 
 The benches are plain ngspice decks in `benches/`, except `modes`, which runs
 the six stress modes as six ngspice runs of one cell (`benches/modes.py`).
