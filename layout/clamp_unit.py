@@ -2,9 +2,7 @@
 
 import sys
 
-import klayout.db as db
-
-from layers import box, new_layout, port
+from layers import box, new_layout, port, to_origin
 
 # The metal that carries the pulse is sized for 10 MA/cm^2 over the 100 ns top.
 # At that density aluminium heats adiabatically by J^2 rho t / (d c), about 20 K
@@ -153,11 +151,7 @@ def draw(layout):
     port(cell, layout, "met3", "VSS", EDGE_LEFT, VSS_RAIL - RAIL, EDGE_RIGHT, VSS_RAIL)
     port(cell, layout, "met1", "GATE", EDGE_LEFT, 7.0, EDGE_LEFT + 0.5, 8.0)
 
-    # lower left corner at the origin
-    area = cell.dbbox()
-    shift = db.DTrans(db.DVector(-area.left, -area.bottom))
-    for index in layout.layer_indexes():
-        cell.shapes(index).transform(shift)
+    to_origin(cell, layout)
     return cell
 
 

@@ -65,6 +65,14 @@ def box(cell, layout, name, left, bottom, right, top):
     cell.shapes(index(layout, name)).insert(db.DBox(left, bottom, right, top))
 
 
+def to_origin(cell, layout):
+    """Moves every shape of a flat cell so that its lower left corner is the origin."""
+    area = cell.dbbox()
+    shift = db.DTrans(db.DVector(-area.left, -area.bottom))
+    for layer in layout.layer_indexes():
+        cell.shapes(layer).transform(shift)
+
+
 def port(cell, layout, metal, text, left, bottom, right, top):
     """A port: the pin shape and its text at the centre, on a metal already drawn there."""
     cell.shapes(layout.layer(*PIN[metal])).insert(db.DBox(left, bottom, right, top))

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import box, index, new_layout, port  # noqa: E402
+from layers import box, index, new_layout, port, to_origin  # noqa: E402
 
 # Every piece on a current path is sized for the whole 1.33 A TLP at the
 # density of the cell's PAD route, 66 mA per um of met3. With met3 0.845 um
@@ -238,11 +238,7 @@ def draw(layout):
     port(cell, layout, "met4", "VSS", *vss_bar)
     port(cell, layout, "met4", "VDD", *vdd_bar)
 
-    # lower left corner at the origin
-    extent = cell.dbbox()
-    origin = db.DTrans(db.DVector(-extent.left, -extent.bottom))
-    for layer in layout.layer_indexes():
-        cell.shapes(layer).transform(origin)
+    to_origin(cell, layout)
     return cell
 
 

@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from layers import (CUT, LICON_PITCH, MCON_PITCH, TAP, box, cut_array, new_layout, port, ring,  # noqa: E402
-                    ring_implants)
+                    ring_implants, to_origin)
 
 # R_ser, two legs of w 2, l 20.15 joined on met1 at their lower heads
 LEG_WIDTH = 2.0
@@ -142,11 +142,7 @@ def draw(layout):
     port(cell, layout, "met2", "VDD", vdd[0], vdd[1] + 1.0, vdd[2], vdd[1] + 2.0)
     port(cell, layout, "met2", "VSS", vss[0], vss[1] + 1.0, vss[2], vss[1] + 2.0)
 
-    # lower left corner at the origin
-    area = cell.dbbox()
-    shift = db.DTrans(db.DVector(-area.left, -area.bottom))
-    for index in layout.layer_indexes():
-        cell.shapes(index).transform(shift)
+    to_origin(cell, layout)
     return cell
 
 
