@@ -233,6 +233,16 @@ def write_wave_deck():
 
 # runs
 
+def cells_of(path, root=ROOT):
+    """Every [[cell]] of a configuration and of the files it includes."""
+    settings = tomllib.loads((root / path).read_text())
+    included = settings.get("include", [])
+    cells = list(settings.get("cell", []))
+    for name in [included] if isinstance(included, str) else included:
+        cells += cells_of(name, root)
+    return cells
+
+
 class Runner:
     def __init__(self, config, out):
         self.config = config
@@ -243,7 +253,10 @@ class Runner:
         self.failures = []
         settings = tomllib.loads((ROOT / config).read_text())
         self.corners = [corner["name"] for corner in settings["corner"]]
-        self.schematic = {cell["name"] for cell in settings["cell"] if "layout" not in cell}
+        cells = cells_of(config)
+        if not cells:
+            raise ValueError(f"{config} lists no cell")
+        self.schematic = {cell["name"] for cell in cells if "layout" not in cell}
 
     def log(self, line):
         with self.lock:

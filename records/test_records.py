@@ -391,3 +391,22 @@ def test_wave_deck_of_the_project_is_the_bench_circuit():
                          (RECORDS / "zap_ps_wave.control").read_text())
     assert "vtlp source 0 pwl(0 0 10n 76.5 110n 76.5 120n 0)" in deck
     assert "wrdata wave.txt" in deck and "supply_peak_v" in deck
+
+
+# the cells of a configuration
+
+def test_cells_come_from_the_included_files(tmp_path):
+    (tmp_path / "cells.toml").write_text('[[cell]]\nname = "a"\nlayout = "a.gds"\n\n[[cell]]\nname = "b"\n')
+    (tmp_path / "run.toml").write_text('include = "cells.toml"\nkind = "models"\n\n[[cell]]\nname = "c"\n')
+    assert [cell["name"] for cell in run.cells_of("run.toml", tmp_path)] == ["c", "a", "b"]
+
+
+def test_the_records_configuration_lists_every_leaf():
+    names = {cell["name"] for cell in run.cells_of("records/records.toml")}
+    assert names == {"primary_diodes", "secondary_guard", "rc_detector", "trigger_inverter", "clamp_unit"}
+
+
+def test_a_missing_included_file_fails(tmp_path):
+    (tmp_path / "run.toml").write_text('include = ["nothing.toml"]\n')
+    with pytest.raises(FileNotFoundError):
+        run.cells_of("run.toml", tmp_path)
