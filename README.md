@@ -177,7 +177,7 @@ installed by the Makefile.
     make test       # own measurement tests, then signoff run on every configuration
 
 `.ci/run` installs what it uses and calls `make test`. In a clean clone on 8
-cores with an empty HOME it took 3 min 19 s with 193 tests and the seven
+cores with an empty HOME it took 3 min 13 s with 196 tests and the seven
 configurations, including the `model` bench (about 12 s a corner). One whole
 `signoff run signoff/ain_pad.toml` takes about 2 min 10 s on 8 cores, and
 `modes`, the longest bench, about 44 s a corner (six runs of about 7 s).
