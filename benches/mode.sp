@@ -24,7 +24,9 @@ if time[length(time) - 1] lt 150n
 end
 let swing = vecmax(abs(v(vdd) - v(vss)))
 meas tran delivered avg i(vtlp) from=90n to=110n
-let current_a = abs(delivered)
+* positive only for current that flows with the pulse
+meas tran top avg v(source) from=90n to=110n
+let current_a = -delivered*top/abs(top)
 echo "current_a = $&current_a"
 echo "supply_v = $&swing"
 .endc

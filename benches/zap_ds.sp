@@ -13,7 +13,8 @@ meas tran delivered avg i(vtlp) from=90n to=110n
 meas tran supply max v(vdd)
 * turn-on: the first 2 ns of the edge, before the clamp has taken the current
 meas tran edge max v(vdd) from=0 to=2n
-let current_a = abs(delivered)
+* current into the supply is positive, so a reversed pulse gives no figure
+let current_a = -delivered
 echo "current_a = $&current_a"
 if current_a ge 1.33
   echo "supply_peak_v = $&supply"

@@ -25,7 +25,7 @@ let weakest = 100
 foreach mode ps ds
   meas tran supply max v(vdd_$mode)
   meas tran delivered avg i(vtlp_$mode) from=1.1n to=1.3n
-  let given = abs(delivered)
+  let given = -delivered
   if supply gt worst
     let worst = supply
   end

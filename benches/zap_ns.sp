@@ -11,7 +11,8 @@ rtlp source pad 50
 tran 20p 150n
 meas tran delivered avg i(vtlp) from=90n to=110n
 meas tran gate min v(core)
-let current_a = abs(delivered)
+* current out of the pad is positive, so a reversed pulse gives no figure
+let current_a = delivered
 echo "current_a = $&current_a"
 if current_a ge 1.33
   echo "gate_min_v = $&gate"

@@ -12,7 +12,8 @@ tran 20p 150n
 meas tran delivered avg i(vtlp) from=90n to=110n
 meas tran supply max v(vdd)
 meas tran gate max v(core)
-let current_a = abs(delivered)
+* current into the pad is positive, so a reversed pulse gives no figure
+let current_a = -delivered
 echo "current_a = $&current_a"
 if current_a ge 1.33
   echo "supply_peak_v = $&supply"

@@ -26,6 +26,14 @@ def test_zap_ps_missing_source_gives_nothing():
     assert "supply_peak_v" not in found
 
 
+@pytest.mark.parametrize("bench", ["zap_ps", "zap_ns"])
+def test_reversed_pulse_gives_no_figure(bench):
+    found, log = run(bench, f"{bench}_reversed")
+    assert close(found["current_a"], -1.37), log
+    for name in ("supply_peak_v", "gate_peak_v", "gate_min_v"):
+        assert name not in found
+
+
 def test_zap_ns_keeps_sign_of_the_minimum():
     found, log = run("zap_ns", "zap_ns_delivered")
     assert close(found["current_a"], 1.37), log

@@ -26,6 +26,11 @@ def test_mode_swing_is_across_the_rails_not_to_ground():
     assert close(found["supply_v"], 2.0), log
 
 
+def test_mode_current_against_the_pulse_is_negative():
+    found, log = run("mode", "mode_reversed")
+    assert close(found["current_a"], -1.4), log
+
+
 # worst over the six modes
 
 @pytest.mark.parametrize("worst_mode", ["ps", "dsn"])
