@@ -1,0 +1,44 @@
+* hbm_ns: 2 kV HBM, pad negative, ground grounded
+.include $ROOT/benches/pad_under_test.inc
+.include $ROOT/benches/hbm_tester.inc
+
+rfloat vdd 0 1g
+
+xtester zap 0 hbm_tester level=-2k
+* ammeter at the stressed pin
+vpin zap pad 0
+
+.control
+* turn-on
+* The first 3 ns are run on their own at 5 ps, as in hbm_ps, so that a spike
+* at turn-on would be resolved. The whole discharge then runs to 2 us, 13
+* times the decay of 150 ns, with steps of up to 1 ns.
+tran 5p 3n
+set edge = $curplot
+let edge_end = time[length(time) - 1]
+meas tran edge_gate min v(core)
+
+* whole discharge
+tran 1n 2u
+let whole_end = time[length(time) - 1]
+meas tran delivered min i(vpin)
+meas tran gate min v(core)
+
+* worse of the two runs
+* The edge run's results stay in its own plot, so they are fetched by name.
+let edge_gate = {$edge}.edge_gate
+if edge_gate lt gate
+  let gate = edge_gate
+end
+
+* no figure from a run cut short or a pulse of the wrong sign
+let edge_end = {$edge}.edge_end
+if edge_end ge 3n and whole_end ge 2u and delivered lt 0
+  let peak_a = abs(delivered)
+  echo "peak_a = $&peak_a"
+  if peak_a ge 1.20
+    echo "gate_min_v = $&gate"
+  end
+end
+.endc
+.end
