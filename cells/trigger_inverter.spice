@@ -10,9 +10,11 @@
 xp GATE TRIG VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=20
 + ad=87 as=92.7 pd=311.6 ps=342.36
 
-* N 30/0.18 in 2 fingers: holds the clamp gate at VSS in normal operation;
-* kept small so that it loads TRIG lightly and leaks little
-xn GATE TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.18 nf=2
-+ ad=8.7 as=14.4 pd=31.16 ps=61.92
+* N 2/0.18 in 2 fingers of 1 um: holds the clamp gate at VSS in normal
+* operation. It is kept weak because on a powered cell TRIG sits at the supply
+* when a pulse arrives, so this device is on and fights the PMOS, which sees
+* only VDD less TRIG; at 30 um it held the powered supply 0.5 V higher.
+xn GATE TRIG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=2
++ ad=0.58 as=0.96 pd=3.16 ps=5.92
 
 .ends trigger_inverter

@@ -10,6 +10,7 @@ from layers import (CUT, LICON_PITCH, MCON_PITCH, TAP, box, cut_array, new_layou
 # devices
 GATE_LENGTH = 0.18
 FINGER = 15.0
+NMOS_FINGER = 1.0
 INNER = 0.58  # shared drain or source, half to each finger
 OUTER = 0.48  # source at either end of a row
 PMOS_FINGERS = 20
@@ -48,7 +49,7 @@ def regions(fingers):
     return edges
 
 
-def row(cell, layout, left, bottom, fingers, bar_below):
+def row(cell, layout, left, bottom, fingers, bar_below, finger=FINGER):
     """A row of fingers with its gates joined by a contacted poly bar.
 
     Returns the diffusion regions (absolute x), the bar's met1 box and the
@@ -56,7 +57,7 @@ def row(cell, layout, left, bottom, fingers, bar_below):
     """
     spans = [(left + a, left + b) for a, b in regions(fingers)]
     right = spans[-1][1]
-    top = bottom + FINGER
+    top = bottom + finger
     box(cell, layout, "diff", left, bottom, right, top)
 
     # gates and their bar
@@ -112,11 +113,14 @@ def draw(layout):
     cell_width = width_p + 2 * margin
     below_bar = POLY_BAR_GAP + POLY_BAR + BAR_TO_TAP + TAP
 
-    # NMOS at the bottom, its gate bar above the row
+    # NMOS above the VSS bar, its gate bar above the row
+    # The ring keeps the height of a 15 um row, so the cell's outline and ports
+    # stay where the assembled cell expects them.
     nmos_bottom = TAP + DIFF_TO_TAP
+    nmos_row = nmos_bottom + 0.5 + RAIL + RAIL_GAP
     nmos_left = (cell_width - width_n) / 2
-    n_spans, n_bar, n_diff = row(cell, layout, nmos_left, nmos_bottom,
-                                 NMOS_FINGERS, bar_below=False)
+    n_spans, n_bar, n_diff = row(cell, layout, nmos_left, nmos_row,
+                                 NMOS_FINGERS, bar_below=False, finger=NMOS_FINGER)
     p_ring_outer = (0.0, 0.0, cell_width, nmos_bottom + FINGER + below_bar)
     p_ring_inner = ring(cell, layout, *p_ring_outer)
     ring_implants(cell, layout, p_ring_outer, p_ring_inner, "psdm", "nsdm")
@@ -151,15 +155,16 @@ def draw(layout):
     for index, (a, b) in enumerate(n_spans):
         if index % 2 == 0:
             centre = (a + b) / 2
+            box(cell, layout, "met1", centre - STRIP / 2, vss_bar[1], centre + STRIP / 2, n_diff[3] - 0.14)
             vias(cell, layout, centre - STRIP / 2, vss_bar[1], centre + STRIP / 2, vss_bar[3])
     for x in (p_ring_outer[0], p_ring_outer[2] - TAP):
         vias(cell, layout, x, vss_bar[1], x + TAP, vss_bar[3])
 
     # NMOS drain up to the GATE bar on met2
     drain = (n_spans[1][0] + n_spans[1][1]) / 2
-    strap = (drain - 0.5, vss_bar[3] + RAIL_GAP, drain + 0.5, gate_bar[1] + 1.0)
+    strap = (drain - 0.5, n_diff[1], drain + 0.5, gate_bar[1] + 1.0)
     box(cell, layout, "met2", *strap)
-    vias(cell, layout, drain - STRIP / 2, strap[1], drain + STRIP / 2, n_diff[3] - 0.14)
+    vias(cell, layout, drain - STRIP / 2, n_diff[1] + 0.14, drain + STRIP / 2, n_diff[3] - 0.14)
 
     # TRIG from the NMOS gate bar up to the PMOS gate bar on met2
     trig_x = drain - 3.0
