@@ -46,6 +46,17 @@ wrdata diode_iv.txt v(pad)
 .endc
 """
 
+DOWN_IV = """* down diode forward, supply grounded
+xprimary pad supply 0 primary_diodes
+vsupply supply 0 0
+ipad pad 0 0
+.control
+dc ipad 0.005 3 0.005
+let drop = -v(pad)
+wrdata down_iv.txt drop
+.endc
+"""
+
 BREAKDOWN = """* down diode reverse, up diode shorted
 xprimary pad pad 0 primary_diodes
 ipad 0 pad 0
@@ -173,11 +184,11 @@ echo "rails $&v(vdd_well) $&v(vss_well) $&v(vdd_clamp) $&v(vss_clamp)"
     return well, down, supply - ground
 
 
-def tlp_source(deck):
-    """Top voltage and resistance of the TLP source in a zap deck."""
+def tlp_source(deck, pin="pad"):
+    """Top voltage and resistance of the TLP source in a zap deck, driving pin."""
     text = deck.read_text().lower()
     pwl = re.search(r"^vtlp\s+source\s+0\s+pwl\(([^)]*)\)", text, re.MULTILINE)
-    resistor = re.search(r"^rtlp\s+source\s+pad\s+(\S+)", text, re.MULTILINE)
+    resistor = re.search(rf"^rtlp\s+source\s+{pin}\s+(\S+)", text, re.MULTILINE)
     if not pwl or not resistor:
         raise RuntimeError(f"{deck} has no vtlp pwl source or rtlp resistor")
     levels = [netlist.spice_number(value) for value in pwl.group(1).split()[1::2]]
@@ -242,6 +253,11 @@ def main():
     used = forward_a >= DIODE_FIT_FROM_A
     diode = fit.diode(forward_a[used], forward_v[used], temp_c)
 
+    folder, _ = run("down_iv", diode_fixes() + DOWN_IV, work, header, cells)
+    down_a, down_v = table(folder / "down_iv.txt", 2)
+    used = down_a >= DIODE_FIT_FROM_A
+    down_diode = fit.diode(down_a[used], down_v[used], temp_c)
+
     folder, _ = run("breakdown", diode_fixes() + BREAKDOWN, work, header, cells)
     reverse_a, reverse_v = table(folder / "breakdown.txt", 2)
     knee = fit.breakdown(reverse_a, reverse_v)
@@ -275,6 +291,12 @@ def main():
     source_v, source_ohm = tlp_source(ROOT / "benches" / "zap_ps.sp")
     tlp_a, model_supply, model_pad = pad.tlp(source_v, source_ohm)
     largest_a = pad.largest_current(SUPPLY_LIMIT_V)
+    hbm_level, hbm_ohm, hbm_henry, hbm_farad = netlist.hbm_network((ROOT / "benches" / "hbm_tester.inc").read_text())
+    hbm_a, hbm_supply, hbm_pad = pad.hbm(hbm_level, hbm_ohm, hbm_henry, hbm_farad)
+    pin_to_pin = equations.PinToPin(pad=pad, saturation=down_diode["saturation"], ideality=down_diode["ideality"],
+                                    series=down_diode["series"] + down_ohm)
+    pin_to_pin_a, pin_to_pin_supply, pin_to_pin_pad = pin_to_pin.tlp(
+        *tlp_source(ROOT / "benches" / "pin_to_pin.sp", pin="pad1"))
 
     def pad_leak_a(temp):
         return np.abs(equations.leakage(temp, **law(leak_down))
@@ -291,6 +313,8 @@ def main():
           f"worst {100 * clamp['worst']:.1f}%, unit {unit_um:g} um")
     print(f"fit up diode: I_S {diode['saturation']:.3g} A, n {diode['ideality']:.3f}, "
           f"R_S {diode['series']:.4f} ohm, worst {100 * diode['worst']:.2f}%")
+    print(f"fit down diode: I_S {down_diode['saturation']:.3g} A, n {down_diode['ideality']:.3f}, "
+          f"R_S {down_diode['series']:.4f} ohm, worst {100 * down_diode['worst']:.2f}%")
     print(f"fit down diode breakdown: V_B {knee['knee_v']:.3f} V at 1 mA, V_s {knee['slope_v']:.4f} V, "
           f"R_S {knee['series']:.4f} ohm, worst {100 * knee['worst']:.2f}%")
     print(f"fit lumps: up well {well_ohm:.4f} ohm, down well {down_ohm:.4f} ohm, rails {rail_ohm:.4f} ohm")
@@ -308,6 +332,12 @@ def main():
     print(f"model_supply_v = {model_supply:.4f}")
     print(f"model_pad_v = {model_pad:.4f}")
     print(f"model_largest_current_a = {largest_a:.3f}")
+    print(f"model_hbm_peak_a = {hbm_a:.4f}")
+    print(f"model_hbm_supply_v = {hbm_supply:.4f}")
+    print(f"model_hbm_pad_v = {hbm_pad:.4f}")
+    print(f"model_pin_to_pin_current_a = {pin_to_pin_a:.4f}")
+    print(f"model_pin_to_pin_supply_v = {pin_to_pin_supply:.4f}")
+    print(f"model_pin_to_pin_pad_v = {pin_to_pin_pad:.4f}")
     print(f"model_pad_leak_85c_na = {pad_leak_a(85.0) * 1e9:.4f}")
     print(f"model_added_pf = {added_pf(vdd / 2):.4f}")
     print(f"model_noise_nv_rthz = {equations.noise_density(1e3, resistor['resistance'], resistor['capacitance'], temp_c) * 1e9:.4f}",

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
@@ -87,6 +88,27 @@ def noise_density(freq_hz, resistance, capacitance, temp_c):
     return white / np.sqrt(1.0 + (2.0 * np.pi * freq_hz * resistance * capacitance) ** 2)
 
 
+def hbm_current(level_v, resistance, inductance, capacitance, load_v, span_s, step_s):
+    """The HBM network discharging into a load, as times and currents.
+
+    C dV_C/dt = -I and L dI/dt = V_C - R I - V_load(I), from V_C at the level
+    and no current, with V_load the load's voltage at a current.
+    """
+    if level_v <= 0 or min(resistance, inductance, capacitance, span_s, step_s) <= 0:
+        raise ValueError("the HBM network needs a positive level and positive elements")
+
+    def slopes(_, state):
+        charge_v, current = state
+        return [-current / capacitance, (charge_v - resistance * current - load_v(current)) / inductance]
+
+    times = np.arange(0.0, span_s + step_s / 2, step_s)
+    solved = solve_ivp(slopes, (0.0, times[-1]), [level_v, 0.0], t_eval=times, max_step=step_s,
+                       rtol=1e-8, atol=[1e-6, 1e-9])
+    if not solved.success:
+        raise ValueError(f"the HBM discharge did not solve: {solved.message}")
+    return solved.t, solved.y[1]
+
+
 def rising_root(function, target, low, high):
     """x in [low, high] where an increasing function reaches target, widening high as needed."""
     while function(high) < target:
@@ -152,6 +174,27 @@ class Pad:
                          1e-9, source_v / source_ohm)
         return self.point(current)
 
+    def pad_at(self, total):
+        """The pad voltage at which the pad takes a total current, point(I) solved for it."""
+        if total <= 0:
+            return 0.0
+        return self.point(rising_root(lambda i: self.point(i)[0], total, 1e-12, 1.0))[2]
+
+    def hbm(self, level_v, resistance, inductance, capacitance, span_s=60e-9, step_s=0.1e-9):
+        """Peak current of an HBM zap into the pad, with the supply and pad at that current.
+
+        The pad's voltage is tabulated against its current once, from the same laws
+        as the TLP, and the network is then solved in time.
+        """
+        currents = np.linspace(0.0, 1.5 * level_v / resistance, 301)
+        voltages = np.array([self.pad_at(current) for current in currents])
+        _, flowing = hbm_current(level_v, resistance, inductance, capacitance,
+                                 lambda current: np.interp(current, currents, voltages), span_s, step_s)
+        peak = float(np.max(flowing))
+        reaching = rising_root(lambda i: self.point(i)[0], peak, 1e-12, 1.0)
+        _, supply, pad_v = self.point(reaching)
+        return peak, supply, pad_v
+
     def clamp_current_at(self, supply_v):
         """The current through the clamp when the supply sits at a voltage."""
         if supply_v <= self.threshold:
@@ -161,3 +204,33 @@ class Pad:
     def largest_current(self, supply_limit_v):
         """The TLP current at which the supply reaches its limit."""
         return self.point(self.clamp_current_at(supply_limit_v))[0]
+
+
+@dataclass
+class PinToPin:
+    """A TLP from the pad of one cell to the grounded pad of another on shared rails: the first
+    cell's up diode and supply rail, both rail clamps side by side, and the second cell's down
+    diode forward with its well and ground rail."""
+
+    pad: Pad                # the cell, as fitted for the pad-to-ground TLP
+    saturation: float       # down diode forward, Shockley with series resistance
+    ideality: float
+    series: float           # its series resistance with its well and ground-rail lump
+
+    def supply(self, current):
+        """Rail to rail: the two clamps share the current, each behind its own straps."""
+        return self.pad.supply(np.asarray(current, dtype=float) / 2.0)
+
+    def pad_v(self, current):
+        """V_pad = V_D,up(I) + I R_well + V_supply(I) + V_D,down(I), against the grounded pad."""
+        pad = self.pad
+        up = diode_voltage(current, pad.saturation, pad.ideality, pad.series, pad.temp_c) + current * pad.well_ohm
+        down = diode_voltage(current, self.saturation, self.ideality, self.series, pad.temp_c)
+        return up + self.supply(current) + down
+
+    def tlp(self, source_v, source_ohm):
+        """Current, rail-to-rail supply and pad voltage on the TLP's flat top."""
+        if source_v <= 0 or source_ohm <= 0:
+            raise ValueError("the TLP source needs a positive voltage and resistance")
+        current = brentq(lambda i: (source_v - float(self.pad_v(i))) / source_ohm - i, 1e-9, source_v / source_ohm)
+        return current, float(self.supply(current)), float(self.pad_v(current))

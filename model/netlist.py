@@ -144,3 +144,25 @@ def wire_cap(text, cell, nets):
         if set(words[1:3]) & set(nets):
             total += spice_number(words[3])
     return total
+
+
+def hbm_network(text, cell="hbm_tester"):
+    """Level, resistance, series inductance and storage capacitance of the HBM tester.
+
+    The socket's capacitor sits across the two ports and is left out: the model
+    drives the pad's static I-V, which 1 pF does not change.
+    """
+    header = next((line for line in logical_lines(text) if line.split()[:2] == [".subckt", cell]), None)
+    level = re.search(r"\blevel=(\S+)", header or "")
+    if not level:
+        raise NetlistError(f"{cell} has no level parameter")
+    ports = find(subcircuits(text), cell)[0]
+
+    def one(kind, chosen=lambda words: True):
+        found = [words for words in elements(text, cell, kind) if chosen(words)]
+        if len(found) != 1 or len(found[0]) < 4:
+            raise NetlistError(f"{cell} needs exactly one {kind} element with a value, not {len(found)}")
+        return spice_number(found[0][3])
+
+    storage = one("c", lambda words: set(words[1:3]) != set(ports))
+    return spice_number(level.group(1)), one("r"), one("l"), storage

@@ -319,3 +319,87 @@ def test_table_missing_or_short_fails(tmp_path):
     short.write_text("x y\n1 2\n2 3\n")
     with pytest.raises(RuntimeError):
         bench.table(short, 2)
+
+
+# HBM and pin-to-pin paths, known answers
+
+def test_hbm_discharge_into_a_short():
+    # 2 kV, 1.5 kohm, 7.5 uH, 100 pF: the same network as hbm_source
+    times, current = equations.hbm_current(2000.0, 1500.0, 7.5e-6, 100e-12, lambda i: 0.0, 300e-9, 0.1e-9)
+    peak = int(np.argmax(current))
+    assert close(current[peak], 1.2205, 1e-3)
+    assert close(times[peak], 17.9e-9, 0.01)
+    # past the peak only the slow pole of the series RLC is left, 145 ns
+    slow = 2 * 7.5e-6 / (1500.0 - np.sqrt(1500.0 ** 2 - 4 * 7.5e-6 / 100e-12))
+    late = times.searchsorted([150e-9, 250e-9])
+    assert close(np.log(current[late[0]] / current[late[1]]), 100e-9 / slow, 1e-3)
+
+
+def test_hbm_peak_falls_with_the_load_voltage():
+    # a fixed 200 V load leaves 1800 V to drive the same linear network
+    _, short = equations.hbm_current(2000.0, 1500.0, 7.5e-6, 100e-12, lambda i: 0.0, 60e-9, 0.1e-9)
+    _, loaded = equations.hbm_current(2000.0, 1500.0, 7.5e-6, 100e-12, lambda i: 200.0, 60e-9, 0.1e-9)
+    assert close(loaded.max(), 0.9 * short.max(), 1e-4)
+
+
+@pytest.mark.parametrize("level,ohm", [(0.0, 1500.0), (2000.0, 0.0)])
+def test_hbm_refuses_a_dead_network(level, ohm):
+    with pytest.raises(ValueError):
+        equations.hbm_current(level, ohm, 7.5e-6, 100e-12, lambda i: 0.0, 60e-9, 0.1e-9)
+
+
+def test_hbm_supply_at_the_peak_current():
+    # supply 1 V + 1 ohm times the current, pad at the supply
+    peak, supply, pad = ideal_pad().hbm(2000.0, 1500.0, 7.5e-6, 100e-12)
+    _, reference = equations.hbm_current(2000.0, 1500.0, 7.5e-6, 100e-12, lambda i: 1.0 + i, 60e-9, 0.1e-9)
+    assert close(peak, reference.max(), 1e-3)
+    assert close(supply, 1.0 + peak, 1e-3)
+    assert close(pad, supply, 1e-3)
+
+
+def ideal_path():
+    # ideal diodes both ways, so the rail-to-rail supply alone stands between the pads
+    return equations.PinToPin(pad=ideal_pad(), saturation=1e6, ideality=1.0, series=0.0)
+
+
+def test_pin_to_pin_shares_the_current_between_both_clamps():
+    # I = (76.5 - 1 - I / 2) / 50 with each clamp at 1 V + 1 ohm times its half
+    current, supply, pad = ideal_path().tlp(76.5, 50.0)
+    assert close(current, 75.5 / 50.5, 1e-4)
+    assert close(supply, 1.0 + current / 2, 1e-4)
+    assert close(pad, supply, 1e-3)
+
+
+def test_pin_to_pin_adds_both_diodes_and_the_wells():
+    path = ideal_path()
+    path.series = 2.0
+    path.pad.well_ohm = 1.0
+    current, supply, pad = path.tlp(76.5, 50.0)
+    assert close(current, 75.5 / 53.5, 1e-4)
+    assert close(pad - supply, 3.0 * current, 1e-3)
+
+
+def test_pin_to_pin_refuses_a_dead_source():
+    with pytest.raises(ValueError):
+        ideal_path().tlp(76.5, 0.0)
+
+
+def test_hbm_network_read_from_the_tester():
+    assert netlist.hbm_network((ROOT / "benches" / "hbm_tester.inc").read_text()) == pytest.approx(
+        (2000.0, 1500.0, 7.5e-6, 100e-12))
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt hbm_tester a b\nr1 a c 1.5k\nl1 c b 7.5u\nc1 d c 100p\n.ends\n",
+    ".subckt hbm_tester a b level=2k\nr1 a c 1.5k\nc1 d c 100p\n.ends\n",
+    ".subckt hbm_tester a b level=2k\nr1 a c 1.5k\nl1 c b 7.5u\nc1 d c 100p\nc2 d a 100p\n.ends\n",
+])
+def test_hbm_network_without_a_level_or_element_fails(text):
+    with pytest.raises(netlist.NetlistError):
+        netlist.hbm_network(text)
+
+
+def test_tlp_source_read_for_another_pin():
+    assert bench.tlp_source(ROOT / "benches" / "pin_to_pin.sp", pin="pad1") == (81.5, 50.0)
+    with pytest.raises(RuntimeError):
+        bench.tlp_source(ROOT / "benches" / "pin_to_pin.sp")
