@@ -2,7 +2,8 @@
 
 CONFIG := signoff/ain_pad.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/cells.toml,$(wildcard signoff/*.toml))
-BENCHES := zap_ps zap_ns zap_ds modes hold powerup step leak zap_fast pad_cap
+BENCHES := zap_ps zap_ns zap_ds modes hold powerup step leak zap_fast pad_cap \
+  hbm_source hbm_ps hbm_ns hbm_ds pin_to_pin powered
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -117,5 +118,5 @@ datasheet: $(SETUP) layout
 # the ngspice runs at once, because the machine is shared.
 RECORDS_JOBS ?= 3
 
-records: $(SETUP) layout
+records: $(SETUP) layout signoff/corners.toml
 	$(PYTHON) records/run.py --jobs $(RECORDS_JOBS)

@@ -13,11 +13,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import search
+
 ROOT = Path(__file__).resolve().parent.parent
 
 LEAK_TEMPS = (-20, 0, 27, 50, 85)
 PAD_STEPS = 7
-WAVE_ROWS = 301
 WAVE_STEP_NS = 0.5
 NOISE_POINTS = 41
 THERMAL_TOLERANCE = 0.02
@@ -37,9 +38,15 @@ class Record:
     temps: tuple = ()
 
 
+EVERY_CORNER = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+
 RECORDS = (
     Record("tlp", ("tt", "ss_hot", "ff_hot"), log="command.log"),
+    Record("hbm", EVERY_CORNER, log="command.log"),
+    Record("fast", EVERY_CORNER, log="command.log"),
     Record("zap_ps_wave", ("tt", "ss_hot"), table="wave.txt"),
+    Record("hbm_ps_wave", ("tt", "ss_cold"), table="wave.txt"),
+    Record("powered_wave", ("tt", "ff_cold"), table="wave.txt"),
     Record("leak_temp", ("tt", "ff_hot"), temps=LEAK_TEMPS),
     Record("pad_cap", ("tt", "ss_hot")),
     Record("noise", ("tt", "ss_hot"), table="noise.txt"),
@@ -48,7 +55,13 @@ RECORDS = (
 COLUMNS = {
     "tlp_iv": ("corner", "source_v", "current_a", "pad_v", "supply_v", "supply_peak_v", "core_v"),
     "tlp_max": ("corner", "max_current_a", "source_v", "supply_peak_v"),
+    "hbm_levels": ("corner", "level_v", "peak_a", "supply_peak_v", "gate_peak_v", "within"),
+    "hbm_max": ("corner", "max_level_v", "peak_a", "supply_peak_v", "gate_peak_v"),
+    "fast_levels": ("corner", "source_v", "current_a", "supply_peak_ps_v", "supply_peak_ds_v", "within"),
+    "fast_max": ("corner", "max_current_a", "source_v", "supply_peak_ps_v", "supply_peak_ds_v"),
     "zap_ps_wave": ("corner", "time_ns", "pad_v", "supply_v", "core_v", "gate_v"),
+    "hbm_ps_wave": ("corner", "time_ns", "current_a", "pad_v", "supply_v", "core_v", "gate_v"),
+    "powered_wave": ("corner", "time_ns", "pad_v", "supply_v", "core_v", "gate_v", "trig_v"),
     "leak_temp": ("corner", "temp_c", "supply_na", "pad_na", "pad_signed_na"),
     "pad_cap": ("corner", "pad_v", "added_pf"),
     "noise": ("corner", "freq_hz", "core_nv_rthz"),
@@ -119,12 +132,48 @@ def tlp_rows(corner, figures):
     return {"tlp_iv": iv, "tlp_max": [best]}
 
 
-def wave_rows(corner, figures, text):
-    values = table(text, ("time", "time_ns", "pad_v", "supply_v", "core_v", "gate_v"), WAVE_ROWS)
+# searched limits: each point with whether it kept within the limits, and the best one
+SEARCHES = {
+    # bench: (points table, best table, level, limits by figure)
+    "hbm": ("hbm_levels", "hbm_max", "level_v", {"supply_peak_v": 4.0, "gate_peak_v": 4.5}),
+    "fast": ("fast_levels", "fast_max", "source_v", {"supply_peak_ps_v": 4.0, "supply_peak_ds_v": 4.0}),
+}
+
+
+def search_rows(bench, corner, figures):
+    points_table, best_table, level, limits = SEARCHES[bench]
+    names = COLUMNS[points_table][1:-1]
+    count = 0
+    while f"{level}_{count + 1}" in figures:
+        count += 1
+    if count < 2:
+        raise ValueError(f"{bench} printed {count} points")
+    points = []
+    for number in range(1, count + 1):
+        row = [figure(figures, f"{name}_{number}") for name in names]
+        kept = all(row[names.index(name)] <= limit for name, limit in limits.items())
+        points.append([corner, *row, "yes" if kept else "no"])
+    if points[-1][-1] != "no" or any(row[-1] != "yes" for row in points[:-1]):
+        raise ValueError(f"{bench} points do not end at the first one past the limits")
+    best = [corner, *(figure(figures, name if name.startswith("max_") else f"max_{name}")
+                      for name in COLUMNS[best_table][1:])]
+    return {points_table: points, best_table: [best]}
+
+
+# waveform tables: the bench whose circuit they take, and their rows at WAVE_STEP_NS
+WAVES = {
+    "zap_ps_wave": ("zap_ps", 301),
+    "hbm_ps_wave": ("hbm_ps", 801),
+    "powered_wave": ("powered", 341),
+}
+
+
+def wave_rows(name, corner, figures, text):
+    values = table(text, ("time", *COLUMNS[name][1:]), WAVES[name][1])
     for index, row in enumerate(values):
         if abs(row[1] - index * WAVE_STEP_NS) > 1e-6:
             raise ValueError(f"wave row {index} is at {row[1]} ns, not {index * WAVE_STEP_NS} ns")
-    return {"zap_ps_wave": [[corner, *row[1:]] for row in values]}
+    return {name: [[corner, *row[1:]] for row in values]}
 
 
 def leak_rows(corner, found):
@@ -159,8 +208,10 @@ def rows_of(bench, corner, found, text):
         rows, figures = leak_rows(corner, found), found[max(LEAK_TEMPS)]
     elif bench == "tlp":
         rows, figures = tlp_rows(corner, found), found
-    elif bench == "zap_ps_wave":
-        rows, figures = wave_rows(corner, found, text), found
+    elif bench in SEARCHES:
+        rows, figures = search_rows(bench, corner, found), found
+    elif bench in WAVES:
+        rows, figures = wave_rows(bench, corner, found, text), found
     elif bench == "pad_cap":
         rows, figures = pad_cap_rows(corner, found), found
     elif bench == "noise":
@@ -175,6 +226,9 @@ def rows_of(bench, corner, found, text):
 SUMMARY = (
     # figure, bench, name in that bench's figures, unit
     ("tlp_max_current", "tlp", "max_current_a", "A"),
+    ("hbm_max_level", "hbm", "max_level_v", "V"),
+    ("hbm_max_peak_current", "hbm", "max_peak_a", "A"),
+    ("fast_max_current", "fast", "max_current_a", "A"),
     ("rated_pulse_current", "zap_ps_wave", "current_a", "A"),
     ("rated_pulse_supply_peak", "zap_ps_wave", "supply_peak_v", "V"),
     ("supply_leakage_85c", "leak_temp", "supply_na", "nA"),
@@ -212,35 +266,38 @@ def commit():
     return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if changed.strip() else "")
 
 
-# the rated pulse's waveform deck
+# waveform decks: a bench's circuit with the table's control block
 
-def wave_deck(bench, control):
-    """The bench deck with its one control block replaced by the table's."""
-    blocks = re.findall(r"^\.control\n.*?^\.endc\n", bench, flags=re.M | re.S)
-    table = re.findall(r"^\.control\n.*?^\.endc\n", control, flags=re.M | re.S)
-    if len(blocks) != 1 or len(table) != 1:
-        raise ValueError(f"the bench has {len(blocks)} control blocks and the table {len(table)}, not one each")
-    title, rest = bench.split("\n", 1)
-    return f"{title.replace('zap_ps', 'zap_ps_wave', 1)}\n{rest.replace(blocks[0], table[0])}"
+def wave_deck(bench, control, name="zap_ps"):
+    """The bench deck of name with its one control block replaced by the table's, retitled."""
+    title, rest = search.with_control(bench, control).split("\n", 1)
+    if not title.startswith(f"* {name}:"):
+        raise ValueError(f"the bench's title {title!r} does not name {name}")
+    return f"{title.replace(name, f'{name}_wave', 1)}\n{rest}"
 
 
-def write_wave_deck():
-    deck = ROOT / "build" / "records" / "zap_ps_wave.sp"
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(wave_deck((ROOT / "benches" / "zap_ps.sp").read_text(),
-                              (ROOT / "records" / "zap_ps_wave.control").read_text()))
+def write_wave_decks():
+    for name, (bench, _) in WAVES.items():
+        deck = ROOT / "build" / "records" / f"{name}.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(wave_deck((ROOT / "benches" / f"{bench}.sp").read_text(),
+                                  (ROOT / "records" / f"{name}.control").read_text(), bench))
 
 
 # runs
 
-def cells_of(path, root=ROOT):
-    """Every [[cell]] of a configuration and of the files it includes."""
+def entries_of(path, key, root=ROOT):
+    """Every entry under key ([[cell]], [[corner]]) of a configuration and of the files it includes."""
     settings = tomllib.loads((root / path).read_text())
     included = settings.get("include", [])
-    cells = list(settings.get("cell", []))
+    found = list(settings.get(key, []))
     for name in [included] if isinstance(included, str) else included:
-        cells += cells_of(name, root)
-    return cells
+        found += entries_of(name, key, root)
+    return found
+
+
+def cells_of(path, root=ROOT):
+    return entries_of(path, "cell", root)
 
 
 class Runner:
@@ -251,8 +308,7 @@ class Runner:
         self.rows = {name: [] for name in COLUMNS}
         self.figures = {}
         self.failures = []
-        settings = tomllib.loads((ROOT / config).read_text())
-        self.corners = [corner["name"] for corner in settings["corner"]]
+        self.corners = [corner["name"] for corner in entries_of(config, "corner")]
         cells = cells_of(config)
         if not cells:
             raise ValueError(f"{config} lists no cell")
@@ -322,7 +378,7 @@ def main():
     shutil.rmtree(out / "logs", ignore_errors=True)
     (out / "logs").mkdir(parents=True)
     (out / "records.log").write_text("")
-    write_wave_deck()
+    write_wave_decks()
     runner = Runner(args.config, out)
 
     # Corners of one bench run in turn, because each run empties the bench's folder.

@@ -4,7 +4,10 @@ import subprocess
 
 import pytest
 
+import fast
+import hbm
 import run
+import search
 import tlp
 
 RECORDS = tlp.ROOT / "records"
@@ -153,7 +156,7 @@ rtlp source pad 50
     found, log = ngspice(deck, tmp_path)
     assert close(found["current_a"], 76.5 / 55), log
     values = run.table((tmp_path / "wave.txt").read_text(),
-                       ("time", "time_ns", "pad_v", "supply_v", "core_v", "gate_v"), run.WAVE_ROWS)
+                       ("time", "time_ns", "pad_v", "supply_v", "core_v", "gate_v"), run.WAVES["zap_ps_wave"][1])
     assert close(values[120][1], 60)
     assert close(values[120][2], 76.5 * 5 / 55)
     assert close(values[40][5], 2.0)
@@ -292,12 +295,12 @@ def test_tlp_rows():
 
 def wave_text(step=0.5):
     lines = [" time time_ns pad_v supply_v core_v gate_v"]
-    lines += [f" {index * step * 1e-9:e} {index * step:e} 1 2 3 4" for index in range(run.WAVE_ROWS)]
+    lines += [f" {index * step * 1e-9:e} {index * step:e} 1 2 3 4" for index in range(run.WAVES["zap_ps_wave"][1])]
     return "\n".join(lines) + "\n"
 
 
 def test_wave_rows():
-    rows = run.wave_rows("tt", {}, wave_text())["zap_ps_wave"]
+    rows = run.wave_rows("zap_ps_wave", "tt", {}, wave_text())["zap_ps_wave"]
     assert rows[2] == ["tt", 1.0, 1.0, 2.0, 3.0, 4.0]
 
 
@@ -310,7 +313,7 @@ def test_wave_rows():
 ])
 def test_bad_wave_table_fails(text):
     with pytest.raises(ValueError):
-        run.wave_rows("tt", {}, text)
+        run.wave_rows("zap_ps_wave", "tt", {}, text)
 
 
 def noise_text(density):
@@ -328,6 +331,10 @@ def test_noise_off_the_thermal_floor_fails(density, thermal):
 
 # a failed call
 
+def record(bench):
+    return next(record for record in run.RECORDS if record.bench == bench)
+
+
 def test_failed_call_is_logged_and_counted(tmp_path, monkeypatch):
     def signoff(argv, **options):
         return subprocess.CompletedProcess(argv, 1, "noise tt: ngspice: Error: no such plot\n", "")
@@ -335,12 +342,13 @@ def test_failed_call_is_logged_and_counted(tmp_path, monkeypatch):
     monkeypatch.setattr(run.subprocess, "run", signoff)
     (tmp_path / "logs").mkdir()
     runner = run.Runner("records/records.toml", tmp_path)
-    runner.run(run.RECORDS[-1])
+    runner.run(record("noise"))
     assert runner.failures == [("noise", "tt"), ("noise", "ss_hot")]
     lines = (tmp_path / "records.log").read_text().splitlines()
     assert lines[0].startswith("noise tt: run failed after") and "signoff sim exited 1" in lines[0]
     assert "no such plot" in (tmp_path / "logs" / "noise.tt.log").read_text()
-    assert run.summary(runner.figures, "x").count("run failed") == 15
+    lines = sum(len(record(bench).corners) for _, bench, _, _ in run.SUMMARY)
+    assert run.summary(runner.figures, "x").count("run failed") == lines
 
 
 def test_schematic_drawn_block_fails(tmp_path, monkeypatch):
@@ -352,7 +360,7 @@ def test_schematic_drawn_block_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(run.subprocess, "run", signoff)
     (tmp_path / "logs").mkdir()
     runner = run.Runner("records/records.toml", tmp_path)
-    runner.run_corner(run.RECORDS[2], "tt")
+    runner.run_corner(record("leak_temp"), "tt")
     assert runner.failures == [("leak_temp", "tt")]
     assert "clamp_unit" in (tmp_path / "records.log").read_text()
 
@@ -393,6 +401,14 @@ def test_wave_deck_of_the_project_is_the_bench_circuit():
     assert "wrdata wave.txt" in deck and "supply_peak_v" in deck
 
 
+def test_wave_deck_of_another_bench_is_retitled_by_its_name():
+    bench = "* hbm_ps: a zap\nvtlp source 0 1\n.control\ntran 1n 2n\n.endc\n.end\n"
+    control = "* table\n.control\nop\n.endc\n"
+    assert run.wave_deck(bench, control, "hbm_ps").startswith("* hbm_ps_wave: a zap\n")
+    with pytest.raises(ValueError):
+        run.wave_deck(bench, control, "zap_ps")
+
+
 # the cells of a configuration
 
 def test_cells_come_from_the_included_files(tmp_path):
@@ -410,3 +426,101 @@ def test_a_missing_included_file_fails(tmp_path):
     (tmp_path / "run.toml").write_text('include = ["nothing.toml"]\n')
     with pytest.raises(FileNotFoundError):
         run.cells_of("run.toml", tmp_path)
+
+
+# searches against two limits
+
+
+def two_limits(level, supply_slope=1.0, gate_slope=1.5):
+    # current of 1 A a kV, supply and gate rising from 1 V with it
+    current = level / 1000
+    return {"level_v": level, "peak_a": current, "supply_peak_v": 1.0 + supply_slope * current,
+            "gate_peak_v": 1.0 + gate_slope * current}
+
+
+def kept(point):
+    return point["supply_peak_v"] <= 4.0 and point["gate_peak_v"] <= 4.5
+
+
+@pytest.mark.parametrize("supply_slope,gate_slope,expected", [(1.0, 1.5, 2.333), (1.5, 1.0, 2.0)])
+def test_search_stops_at_whichever_limit_comes_first(supply_slope, gate_slope, expected):
+    def simulate(level):
+        return two_limits(level, supply_slope, gate_slope)
+
+    points = search.sweep(simulate, 1000, 1.5, kept, 14, "level_v")
+    assert [kept(point) for point in points] == [True] * (len(points) - 1) + [False]
+    best = search.bisect(simulate, points[-2], points[-1], kept, 12, 0.01, "level_v", "peak_a")
+    assert expected * 0.99 <= best["peak_a"] <= expected
+
+
+def test_search_past_the_limits_at_its_first_point_fails():
+    with pytest.raises(ValueError):
+        search.search(two_limits, 5000, 1.5, kept, ("peak_a",), 14, 12, 0.01, "level_v", "peak_a")
+
+
+def test_level_deck_sets_every_source_and_takes_the_record_control():
+    bench = ("* bench\nvtlp_a s 0 pwl(0 0 1n 76.5 2n 76.5)\nrtlp_a s p 76.5\nvtlp_b t 0 pwl(0 0 1n 176.5)\n"
+             ".control\ntran 1n 2n\n.endc\n.end\n")
+    deck = search.level_deck(bench, "* record\n.control\nop\n.endc\n", r"^vtlp_", "76.5", "90", 2)
+    assert "pwl(0 0 1n 90 2n 90)" in deck and "rtlp_a s p 76.5" in deck and "pwl(0 0 1n 176.5)" in deck
+    assert ".control\nop\n.endc\n" in deck and "tran" not in deck
+    with pytest.raises(ValueError):
+        search.level_deck(bench, "* record\n.control\nop\n.endc\n", r"^vtlp_", "76.5", "90", 4)
+
+
+def test_fast_deck_of_the_project():
+    deck = fast.deck(100.0, "header.spice", "cells.spice")
+    assert deck.count("pwl(0 0 0.1n 100 1.3n 100 1.4n 0)") == 2
+    assert ".include header.spice\n.include cells.spice\n" in deck
+    assert "76.5" not in deck and "$ROOT" not in deck and "supply_peak_ds_v" in deck
+
+
+@pytest.mark.parametrize("worse", ["ps", "ds"])
+def test_fast_takes_the_worse_mode_in_either_order(worse):
+    other = "ds" if worse == "ps" else "ps"
+    log = (f"current_{worse}_a = 1.2\ncurrent_{other}_a = 1.5\n"
+           f"supply_peak_{worse}_v = 3.9\nsupply_peak_{other}_v = 3.1\n")
+    found = fast.figures(log)
+    assert found["current_a"] == 1.2 and found["supply_peak_v"] == 3.9
+
+
+@pytest.mark.parametrize("log", ["current_ps_a = 1.2\ncurrent_ds_a = 1.5\nsupply_peak_ps_v = 3.9\n",
+                                 "current_ps_a = -1.2\ncurrent_ds_a = 1.5\nsupply_peak_ps_v = 3.9\n"
+                                 "supply_peak_ds_v = 3.1\n"])
+def test_fast_missing_or_reversed_figure_fails(log):
+    with pytest.raises(ValueError):
+        fast.figures(log)
+
+
+def search_figures(points, best):
+    found = {}
+    for number, point in enumerate(points, 1):
+        found |= {f"{name}_{number}": str(value) for name, value in point.items()}
+    return found | {f"max_{name}": str(value) for name, value in best.items()}
+
+
+def test_search_rows_mark_the_point_past_the_limits():
+    points = [two_limits(level) for level in (1000, 1500, 2500)]
+    rows = run.search_rows("hbm", "tt", search_figures(points, points[1]))
+    assert [row[-1] for row in rows["hbm_levels"]] == ["yes", "yes", "no"]
+    assert rows["hbm_levels"][2][1:5] == [2500, 2.5, 3.5, 4.75]
+    assert rows["hbm_max"] == [["tt", 1500, 1.5, 2.5, 3.25]]
+
+
+@pytest.mark.parametrize("levels", [(1000, 1500), (1000, 2500, 1500)])
+def test_search_rows_that_do_not_end_past_the_limits_fail(levels):
+    points = [two_limits(level) for level in levels]
+    with pytest.raises(ValueError):
+        run.search_rows("hbm", "tt", search_figures(points, points[0]))
+
+
+def test_hbm_deck_of_the_project():
+    deck = hbm.deck(3500.0, "header.spice", "cells.spice")
+    assert "xtester zap 0 hbm_tester level=3500\n" in deck
+    assert ".include header.spice\n.include cells.spice\n" in deck
+    assert "level=2k" not in deck and "$ROOT" not in deck and "gate_peak_v" in deck
+
+
+@pytest.mark.parametrize("limits,expected", [((3.9, 4.4), True), ((4.1, 4.4), False), ((3.9, 4.6), False)])
+def test_hbm_keeps_both_limits(limits, expected):
+    assert hbm.within({"supply_peak_v": limits[0], "gate_peak_v": limits[1]}) is expected

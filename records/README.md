@@ -8,15 +8,22 @@ small CSV tables under `build/records/`. It takes minutes, so it runs outside
 CI, and its key figures are kept in `records/summary.csv`, which the target
 regenerates and we commit.
 
-The runs use the configuration `records/records.toml`, which carries the
-lock's tt, ss_hot and ff_hot corners and the benches below, with no rows. Each
-bench is run by `signoff sim records/records.toml BENCH --corner CORNER`.
+The runs use the configuration `records/records.toml`, which includes the
+lock's five corners (`signoff/corners.toml`) and carries the benches below,
+with no rows. Each bench is run by
+`signoff sim records/records.toml BENCH --corner CORNER`.
 
 | Table | Bench | Corners | Columns |
 |---|---|---|---|
 | `tlp_iv.csv` | `tlp` | tt, ss_hot | corner, source_v, current_a, pad_v, supply_v, supply_peak_v, core_v |
 | `tlp_max.csv` | `tlp` | tt, ss_hot | corner, max_current_a, source_v, supply_peak_v |
+| `hbm_levels.csv` | `hbm` | every corner | corner, level_v, peak_a, supply_peak_v, gate_peak_v, within |
+| `hbm_max.csv` | `hbm` | every corner | corner, max_level_v, peak_a, supply_peak_v, gate_peak_v |
+| `fast_levels.csv` | `fast` | every corner | corner, source_v, current_a, supply_peak_ps_v, supply_peak_ds_v, within |
+| `fast_max.csv` | `fast` | every corner | corner, max_current_a, source_v, supply_peak_ps_v, supply_peak_ds_v |
 | `zap_ps_wave.csv` | `zap_ps_wave` | tt, ss_hot | corner, time_ns, pad_v, supply_v, core_v, gate_v |
+| `hbm_ps_wave.csv` | `hbm_ps_wave` | tt, ss_cold | corner, time_ns, current_a, pad_v, supply_v, core_v, gate_v |
+| `powered_wave.csv` | `powered_wave` | tt, ff_cold | corner, time_ns, pad_v, supply_v, core_v, gate_v, trig_v |
 | `leak_temp.csv` | `leak_temp` | tt, ff_hot | corner, temp_c, supply_na, pad_na, pad_signed_na |
 | `pad_cap.csv` | `pad_cap` | tt, ss_hot | corner, pad_v, added_pf |
 | `noise.csv` | `noise` | tt, ss_hot | corner, freq_hz, core_nv_rthz |
@@ -44,6 +51,31 @@ about 8 s.
 peaks equal those of `zap_ps`. `gate_v` is the clamp gate
 (`xdut.xclamp.gate`).
 
+## ESD levels
+
+The three searches share `records/search.py`: the level rises by a fixed
+ratio until a point leaves its limits, and the interval between the last two
+points is then halved until their currents are within 1%. The best point
+inside the limits is reported with every point of the sweep, and the points
+that left the limits are kept in the tables with `within` set to `no`. A
+search that cannot bracket the limits, or whose first point already lies
+outside them, fails.
+
+`records/hbm.py` runs `benches/hbm_ps.sp` with the tester's level changed,
+from 2 kV up by 1.5 times, and keeps both the supply at 4.0 V and the input
+gate at 4.5 V. The bench withholds its voltages below the standard's least
+peak at 2 kV, so the search does not go below that level.
+`records/fast.py` runs `benches/zap_fast.sp` (pad to ground and supply to
+ground, 100 ps rise, 1.2 ns top) with its source voltage changed, from 40 V
+up by 1.25 times, and keeps the higher of the two supplies at 4.0 V. Both run
+at every corner, so the worst corner comes from the runs.
+
+`hbm_ps_wave` and `powered_wave` are `benches/hbm_ps.sp` and
+`benches/powered.sp` with a table's control block, like `zap_ps_wave`, at tt
+and at the corner where the input gate comes closest to its limit. The HBM
+table runs to 400 ns with a 20 ps step limit, which reads the turn-on spike
+up to 1.4% below the bench's own 5 ps run of the first 3 ns.
+
 ## Leakage, capacitance and noise
 
 `leak_temp` is the `leak` bench with the signed pad current added, and it is
@@ -69,9 +101,7 @@ is flat from 1 Hz up to the corner set by the gate and diode capacitance.
 `make records` runs the benches on three workers, and every `signoff sim` call
 uses one core, so at most three ngspice runs are active at once. The corners
 of one bench run in turn, because each call empties the bench's run folder
-`build/signoff/records.sim.BENCH`. The two `tlp` runs take about 2.5 minutes
-each and set the pace, and the whole target took 4 min 49 s and 4 min 38 s in
-two runs on this machine. `build/records/records.log` gets one line a call,
+`build/signoff/records.sim.BENCH`. The `tlp` runs take about 2.5 minutes each and set the pace. `build/records/records.log` gets one line a call,
 and a failed call says why and points to its output in `build/records/logs/`.
 The target writes every table and the summary from the runs that passed,
 writes `run failed` in the summary for the others, and then exits non-zero.
@@ -81,6 +111,8 @@ The summary has one line a figure and corner:
 | Figure | From |
 |---|---|
 | `tlp_max_current` | largest TLP current with the supply peak at or below 4.0 V |
+| `hbm_max_level`, `hbm_max_peak_current` | largest HBM level, and its peak current, with the supply at or below 4.0 V and the input gate at or below 4.5 V |
+| `fast_max_current` | largest 1.2 ns pulse current with both supplies at or below 4.0 V |
 | `rated_pulse_current` | current delivered by the rated 76.5 V pulse |
 | `rated_pulse_supply_peak` | supply peak under the rated pulse |
 | `supply_leakage_85c`, `pad_leakage_85c` | `leak_temp` at 85 C |
