@@ -121,7 +121,7 @@ it.
      - Limit
      - Source
    * - protected supply, positive TLP pad to ground
-     - 1.93 V, ff_cold
+     - 1.92 V, ff_cold
      - 2.05 V
      - 2.17 V, ss_hot
      - at most 4 V
@@ -145,27 +145,27 @@ it.
      - at least -1.5 V
      - extracted
    * - clamp held on after the TLP edge (binds at fast)
-     - 1227 ns, ff_cold
-     - 1679 ns
-     - 2209 ns, ss_hot
+     - 1846 ns, ff_cold
+     - 2612 ns
+     - 3614 ns, ss_hot
      - at least 300 ns
      - extracted
    * - clamp held on after the TLP edge, 10 mismatch samples
-     - 1224 ns, ff_cold
+     - 1839 ns, ff_cold
      - 
-     - 1232 ns, ff_cold
+     - 1852 ns, ff_cold
      - at least 300 ns
      - extracted, 10 mismatch samples
    * - peak clamp current, 0 to 1.98 V supply ramp in 20 us
-     - 0.956 uA, ff_hot
-     - 1 uA
-     - 1.14 uA, ss_cold
+     - 0.963 uA, ff_cold
+     - 1.01 uA
+     - 1.22 uA, ff_hot
      - at most 5 mA
      - extracted
    * - peak clamp current, 0.2 V supply step with 10 ns edges
      - 78.2 uA, ff_cold
      - 82.5 uA
-     - 86.8 uA, ss_hot
+     - 86.7 uA, ss_hot
      - at most 5 mA
      - extracted
    * - supply-to-ground leakage, 1.8 V, 27 C
@@ -199,15 +199,15 @@ it.
      - at most 4 V
      - extracted
    * - model peak clamp voltage against transistors, 1.33 A TLP
-     - 0.034 %
-     - 0.034 %
-     - 0.034 %
+     - 0.036 %
+     - 0.036 %
+     - 0.036 %
      - at most 10 %
      - model against extracted
    * - protected supply, 1.2 ns TLP with 100 ps rise (stretch)
-     - 3.33 V, ff_cold
-     - 3.62 V
-     - 3.83 V, ss_hot
+     - 3.32 V, ff_cold
+     - 3.61 V
+     - 3.82 V, ss_hot
      - at most 5 V
      - extracted
    * - capacitance the cell adds to the pad, extracted (stretch)
@@ -236,9 +236,9 @@ routes included (``signoff run signoff/ain_pad_cell.toml``):
      - Max
      - Limit
    * - Detector time constant, inverter on TRIG
-     - 926 ns, ff_cold
-     - 1182 ns
-     - 1479 ns, ss_hot
+     - 912 ns, ff_cold
+     - 1168 ns
+     - 1464 ns, ss_hot
      - at least 500 ns
    * - Supply in the first 2 ns of the TLP, drawn inverter
      - 1.4 V, ff_hot
@@ -325,11 +325,266 @@ is given as a magnitude.
 
 .. end generated modes
 
+Further stress modes
+--------------------
+
+Beyond the six TLP modes of the specification, the cell is zapped as pads
+are qualified and used. The human-body model (HBM) is the network of the
+ESDA/JEDEC joint standard for human-body-model testing, 100 pF charged to
+2 kV behind 1.5 kohm, with 7.5 uH in series and 1 pF across the socket,
+which are the tester parasitics commonly used to reproduce its waveform.
+Into a short it gives a 1.22 A peak, an 8.6 ns rise and a 150 ns decay,
+inside the standard's 2 kV window (1.20 to 1.48 A, 2 to 10 ns, 130 to
+170 ns), and that check is itself a row, so a wrong source fails. The cell
+is zapped pad positive and negative to VSS and VDD positive to VSS, with
+the unstressed pin floating as in the TLP benches.
+
+The pin-to-pin mode puts two cells on shared rails, drives the 1.33 A TLP
+into one pad and grounds the other, with both supplies floating. The pulse
+crosses D_up of the first cell, both rail clamps side by side and D_dn of
+the second, so VSS rides about 3.5 V above the grounded pad. The input
+gates are taken against their own VSS. The path holds two diodes and two
+wells, so the stressed pad reaches 10.6 V at ss_hot, and this bench's source
+is 81.5 V (1.33 A x 50 ohm + 15 V) to keep the rated current. The two cells
+are identical, so a negative pulse into one pad is the mirror image of a
+positive one into the other, which a run at tt confirmed, and the bench
+drives one polarity.
+
+The powered mode zaps PAD to VSS while the cell runs from the corner's
+supply. The supply is a regulator that can only source, behind 1 ohm and
+10 nH, with 1 nF on VDD and a 1 mA core load. An ideal source would sink the
+pulse and hold VDD near 3.2 V with no clamp at all. The pulse starts once
+TRIG has settled within 5 mV of VDD, and the bench prints the clamp's own
+current from the drop across its VDD strap.
+
+.. generated stress
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 14 14 14
+
+   * - Characteristic
+     - Min
+     - Typical
+     - Max
+     - Limit
+     - Source
+   * - HBM source at 2 kV into a short: peak current
+     - 1.22 A
+     - 1.22 A
+     - 1.22 A
+     - 1.2 to 1.48 A
+     - tester alone
+   * - HBM source at 2 kV into a short: 10 % to 90 % rise
+     - 8.64 ns
+     - 8.64 ns
+     - 8.64 ns
+     - 2 to 10 ns
+     - tester alone
+   * - HBM source at 2 kV into a short: decay from the peak to 36.8 % of it
+     - 150 ns
+     - 150 ns
+     - 150 ns
+     - 130 to 170 ns
+     - tester alone
+   * - protected supply, 2 kV HBM pad positive to ground
+     - 1.83 V, ff_cold
+     - 1.89 V
+     - 2.01 V, ss_hot
+     - at most 4 V
+     - extracted
+   * - input gate, 2 kV HBM pad positive to ground
+     - 2.78 V, ff_hot
+     - 2.89 V
+     - 2.97 V, ss_cold
+     - at most 4.5 V
+     - extracted
+   * - input gate, 2 kV HBM pad negative to ground
+     - -1.01 V, ss_cold
+     - -0.968 V
+     - -0.893 V, ff_hot
+     - at least -1.5 V
+     - extracted
+   * - protected supply, 2 kV HBM supply positive to ground
+     - 1.81 V, ff_cold
+     - 1.89 V
+     - 2.01 V, ss_hot
+     - at most 4 V
+     - extracted
+   * - input gate, 2 kV HBM supply positive to ground
+     - 1.05 V, ff_hot
+     - 1.11 V
+     - 1.19 V, ss_cold
+     - at most 4.5 V
+     - extracted
+   * - rail-to-rail supply, 1.33 A TLP from one pad to another on shared rails
+     - 1.5 V, ff_hot
+     - 1.52 V
+     - 1.64 V, ss_cold
+     - at most 4 V
+     - extracted
+   * - highest input gate over both cells against their ground rail, pin-to-pin TLP
+     - 2.38 V, ff_hot
+     - 2.51 V
+     - 2.6 V, ss_cold
+     - at most 4.5 V
+     - extracted
+   * - lowest input gate over both cells against their ground rail, pin-to-pin TLP
+     - -1.03 V, ss_cold
+     - -0.995 V
+     - -0.923 V, ff_hot
+     - at least -1.5 V
+     - extracted
+   * - protected supply, 1.33 A TLP pad to ground on a powered cell
+     - 2.92 V, ss_hot
+     - 3.12 V
+     - 3.29 V, ff_cold
+     - at most 4 V
+     - extracted
+   * - input gate, 1.33 A TLP pad to ground on a powered cell
+     - 3.72 V, ss_hot
+     - 4.07 V
+     - 4.38 V, ff_cold
+     - at most 4.5 V
+     - extracted
+
+.. end generated stress
+
+A powered cell meets the pulse with TRIG at the supply, so the inverter's
+PMOS turns on only once VDD is a threshold above TRIG, and TRIG itself
+rises by 0.15 to 0.25 V through the inverter's gate capacitance. The powered
+supply therefore settles near TRIG plus the PMOS threshold, about 3.0 to
+3.3 V, against about 2 V unpowered, and the input gate a diode drop above
+it. The inverter's NMOS is kept at 2/0.18 so that it does not hold the
+clamp gate down in this state (design notes). After the pulse the clamp
+turns off once VDD falls within a threshold of TRIG, and the 1 nF then
+discharges through the core's load alone. In a 2.5 us run of the powered
+bench at tt (extracted leaves), VDD was still at 2.54 V 160 ns after the
+pulse ended and came back within 10 mV of the supply 0.9 us after it, so
+the core sees up to about 2.5 V for most of a microsecond. Under the
+pin-to-pin pulse the grounded cell's input gate sits 1.0 V below VSS and so
+about 2.5 V below its VDD at tt, which the rows against VSS do not bound.
+
+Latch-up is not simulated. The kit's models hold no parasitic bipolar
+devices, and the single inverter holds no state, so a latch-on check could
+not fail.
+
+ESD ratings
+-----------
+
+The ratings go no higher than the current that the metal, the vias and the
+diode perimeter are sized for, the 1.33 A of the rated TLP, which is about
+2 kV HBM. Beyond it the clamp straps would carry more than twice their
+sized 133 mA a unit, and no simulation here predicts damage, because the
+kit models neither snapback nor failure current. Each rating below is met
+at every corner by ``signoff run signoff/ain_pad.toml`` on the extracted
+leaves, with the worst figures of that run. The limits are the
+specification's: 4.0 V on the supply and 4.5 V and -1.5 V on the input
+gate.
+
+.. generated ratings
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Stress
+     - Rating
+     - Supply, worst
+     - Input gate, worst
+     - Input gate, negative, worst
+   * - HBM, PAD to VSS, both polarities
+     - 2 kV
+     - 2.01 V, ss_hot
+     - 2.97 V, ss_cold
+     - -1.01 V, ss_cold
+   * - HBM, VDD to VSS
+     - 2 kV
+     - 2.01 V, ss_hot
+     - 1.19 V, ss_cold
+     - 
+   * - TLP 100 ns, the six modes
+     - 1.33 A
+     - 2.25 V, ss_hot
+     - 3.13 V, ss_cold
+     - -1.03 V, ss_cold
+   * - TLP 100 ns, pad to pad
+     - 1.33 A
+     - 1.64 V, ss_cold
+     - 2.60 V, ss_cold
+     - -1.03 V, ss_cold
+   * - TLP 100 ns, PAD to VSS, powered
+     - 1.33 A
+     - 3.29 V, ff_cold
+     - 4.38 V, ff_cold
+     - 
+   * - TLP 1.2 ns, PAD and VDD to VSS
+     - 1.33 A
+     - 3.82 V, ss_hot
+     - 
+     - 
+
+.. end generated ratings
+
+Simulated clamping figures
+--------------------------
+
+The figures below are how far the voltages stay within their limits, not
+ratings, and no class is named for them. The largest HBM level, pad to VSS,
+that keeps both the supply at 4.0 V and the input gate at 4.5 V, and the
+largest 1.2 ns pulse with a 100 ps rise that keeps the supply at 4.0 V, come
+from ``make records`` (transistors, extracted leaves) at every corner. The
+input gate sets the HBM level at every corner.
+
+.. generated clamping
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HBM level, pad to ground
+     - Its peak current
+     - Limited by
+     - 1.2 ns pulse current
+     - Limited by the stress on
+   * - tt
+     - 4.99 kV
+     - 3.04 A
+     - input gate
+     - 1.98 A
+     - pad to ground
+   * - ss_hot
+     - 5.66 kV
+     - 3.45 A
+     - input gate
+     - 1.65 A
+     - supply to ground
+   * - ss_cold
+     - 6.29 kV
+     - 3.83 A
+     - input gate
+     - 2.05 A
+     - supply to ground
+   * - ff_hot
+     - 4.99 kV
+     - 3.04 A
+     - input gate
+     - 2.05 A
+     - supply to ground
+   * - ff_cold
+     - 5.45 kV
+     - 3.32 A
+     - input gate
+     - 2.60 A
+     - supply to ground
+
+.. end generated clamping
+
 Protection capacity
 -------------------
 
-Pads are compared by the largest TLP current they carry before the
-protected supply reaches 4.0 V. The transistor figures below come from
+The same for the 100 ns TLP: pads are compared by the largest TLP current
+they carry before the protected supply reaches 4.0 V. The transistor figures below come from
 ``make records``, which raises the TLP source until the supply's peak
 reaches 4.0 V, and the model's from ``make model``. ff_hot gives the lowest
 current. D_up, its well, its contacts and the VDD rail put about 2.2 ohm
@@ -397,6 +652,12 @@ equations are the following.
    * - TLP source
      - I + I_R(V_pad) = (V_source - V_pad) / 50 ohm
      - V_source and its resistance from the ``zap_ps`` deck
+   * - HBM source
+     - C dV_C/dt = -I, L dI/dt = V_C - R I - V_pad(I); the supply is taken at the peak of I
+     - level, R, L and C from ``benches/hbm_tester.inc``; V_pad(I) from the laws above
+   * - Pin to pin
+     - V_pad = V_D,up(I) + I R_well,up + V_supply(I / 2) + V_D,down(I) + I R_well,down, with both clamps sharing I
+     - the down diode's forward I-V like the up diode's; the source from the ``pin_to_pin`` deck
    * - Leakage
      - I(T) = I_ref (T / T_ref)^p exp(E_a / k (1 / T_ref - 1 / T)), pad = I_dn - I_up
      - I_ref, E_a, p of each side from five temperatures
@@ -421,6 +682,8 @@ The fits at tt (``make model``, extracted clamp unit) are the following.
      - K 0.0004506 A/um, V_T 0.833 V, alpha 1.073, knee 0.077 V, worst 3.3%, unit 300 um
    * - up diode
      - I_S 3.2e-13 A, n 1.363, R_S 0.0000 ohm, worst 0.00%
+   * - down diode
+     - I_S 1.1e-12 A, n 1.293, R_S 0.0000 ohm, worst 0.00%
    * - down diode breakdown
      - V_B 11.507 V at 1 mA, V_s 0.0334 V, R_S 0.0000 ohm, worst 0.02%
    * - lumps
@@ -467,7 +730,7 @@ transient of the same run (``make model``, extracted leaves):
    * - tt
      - 2.046 V
      - 2.047 V
-     - 0.03 %
+     - 0.04 %
      - 4.86 A
      - 0.988 pF
      - 0.988 pF
@@ -485,9 +748,9 @@ transient of the same run (``make model``, extracted leaves):
      - 0.032 nA
      - 4.93 nV/rtHz
    * - ss_cold
-     - 2.011 V
+     - 2.010 V
      - 2.016 V
-     - 0.25 %
+     - 0.26 %
      - 6.66 A
      - 1.049 pF
      - 1.049 pF
@@ -521,6 +784,75 @@ The specification holds the model to 10% of the transistors at typical. The
 other columns are the model's own figures. The pad leakage is taken at the
 corner's own supply, and the added capacitance at half of it.
 
+The same laws predict the supply under the 2 kV HBM zap and on the flat top
+of the pin-to-pin pulse (``make model``), beside the transistors of
+``signoff run signoff/ain_pad.toml`` (extracted leaves). The model gives the
+plateau at the HBM's peak current, while the transistors' figure is the
+run's highest supply, which at ss_cold and ff_cold is the spike before the
+clamp turns on, so the model reads low there.
+
+.. generated model_modes
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HBM peak, model
+     - HBM supply, transistors
+     - HBM supply, model
+     - Error
+     - Pin-to-pin current, model
+     - Pin-to-pin supply on the top, transistors
+     - Pin-to-pin supply, model
+     - Error
+   * - tt
+     - 1.217 A
+     - 1.890 V
+     - 1.892 V
+     - 0.1 %
+     - 1.442 A
+     - 1.486 V
+     - 1.480 V
+     - 0.4 %
+   * - ss_hot
+     - 1.217 A
+     - 2.006 V
+     - 2.012 V
+     - 0.3 %
+     - 1.406 A
+     - 1.539 V
+     - 1.533 V
+     - 0.4 %
+   * - ss_cold
+     - 1.217 A
+     - 1.968 V
+     - 1.876 V
+     - 4.6 %
+     - 1.429 A
+     - 1.477 V
+     - 1.478 V
+     - 0.1 %
+   * - ff_hot
+     - 1.218 A
+     - 1.923 V
+     - 1.921 V
+     - 0.1 %
+     - 1.456 A
+     - 1.499 V
+     - 1.490 V
+     - 0.6 %
+   * - ff_cold
+     - 1.218 A
+     - 1.834 V
+     - 1.772 V
+     - 3.4 %
+     - 1.469 A
+     - 1.419 V
+     - 1.413 V
+     - 0.5 %
+
+.. end generated model_modes
+
 Curves
 ------
 
@@ -533,6 +865,12 @@ from ``make records`` (extracted leaves). The pictures are made by
 
 .. image:: zap_ps.png
    :alt: supply, input gate and clamp gate under the pad-to-ground TLP
+
+.. image:: hbm.png
+   :alt: supply, input gate and clamp gate under the 2 kV HBM zap, pad to ground
+
+.. image:: powered.png
+   :alt: supply, input gate and TRIG under the TLP on a powered cell
 
 .. image:: leakage.png
    :alt: pad and supply leakage against temperature
@@ -595,7 +933,7 @@ these pins.
      - res_high_po 310 kohm in 8 segments, cap_mim_m3_1 3.2 pF in two plates
    * - ``trigger_inverter``
      - 17.6 x 35.3 um
-     - pfet_01v8 300/0.18, nfet_01v8 30/0.18
+     - pfet_01v8 300/0.18, nfet_01v8 2/0.18
    * - ``clamp_unit``
      - 17.7 x 19.8 um
      - nfet_01v8, 20 fingers of 15/0.18 with a P+ ring
@@ -615,5 +953,6 @@ is capacitance only, so the metal's resistance comes from the lumps in
 ``cells/ain_pad.spice``, which count the metal and the contacts of the
 drawing. The kit's stress model (length of diffusion) is not
 included, because Magic does not extract ``sa``, ``sb`` and ``sd``; the
-design notes estimate 5% to 11% less leakage and drive with it. HBM and CDM
-waveforms other than the 1.2 ns TLP of the stretch row were not simulated.
+design notes estimate 5% to 11% less leakage and drive with it. CDM
+waveforms other than the 1.2 ns TLP of the stretch row were not simulated,
+and neither was latch-up.

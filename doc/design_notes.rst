@@ -404,3 +404,89 @@ drawing (1 um stripes) inside, less the current diodes' extraction.
 Fix: the assembled cell was extracted again and the loads taken anew (PAD
 23.5 fF to VDD and 21.8 fF to VSS). The whole-cell ``pad_cap`` now agrees
 with the flat extraction within 2 fF at every corner.
+
+Powered supply held up by the inverter's NMOS
+---------------------------------------------
+
+The first ``powered`` runs, with the inverter as first drawn (PMOS 300/0.18,
+NMOS 30/0.18), put the supply at 3.59 V and the input gate at 4.60 V at tt,
+and the gate at 4.94 V at ff_cold, so ``gate_powered`` failed at four
+corners. The unpowered ``zap_ps`` gives 2.05 V and 3.06 V on the same cell.
+
+Cause: a powered cell meets the pulse with TRIG at the supply, so the
+inverter's NMOS is fully on. C_det holds TRIG while VDD rises, and the PMOS
+sees only VDD less TRIG. TRIG also rises by about 13% of the supply's step
+through the inverter's gate capacitance against C_det, to 2.13 V at tt. On
+the flat top the two devices shared 16.6 mA and left the clamp gate at
+1.81 V against 1.95 V unpowered, and at that gate the clamp only carried
+the pulse with its drain at 3.57 V. The plateau also crept up by 0.14 V over
+the top, because TRIG charges through R_det at about 1.4 mV/ns, which
+strengthens the NMOS and weakens the PMOS. The input gate sits a diode drop
+above the supply in both modes (1.01 V at tt), so it failed only because
+the supply was high. At the edge the 1 nF on VDD takes the current that the
+clamp does not, and the supply is already at 3.3 V 5 ns into the pulse.
+
+Fix: the NMOS is 2/0.18 in two fingers of 1 um, drawn above the VSS bar
+inside the same ring, so the cell's outline and ports did not move. The
+PMOS now wins at once, and the supply stays just above TRIG plus the
+PMOS threshold. Extracted, the powered supply and gate are 3.12 V and
+4.07 V at tt and 3.29 V and 4.38 V at ff_cold. The unpowered rows did not
+move, because the NMOS is off while TRIG is low. The hold time grew, from
+1227 ns to 1846 ns at ff_cold, because the weaker NMOS pulls the clamp gate
+down later as TRIG charges, and the 0.2 V step, the power-up ramp and both
+leakage rows read as before. Other changes were tried on the schematic and
+set aside. A 4/0.18 NMOS gave 4.47 V at ff_cold, too close to the limit. A
+long NMOS (30/2.7 and 30/4) gave 4.53 V and 4.49 V, worse than the narrow
+one, because it is stronger and loads TRIG more. A low-threshold PMOS
+(pfet_01v8_lvt 300/0.35) brought the gate down to 3.98 V but leaked through
+the weak NMOS into the clamp, 313 nA at tt and 60 uA at ff_hot, against the
+200 nA and 20 uA rows. The floor left is TRIG plus the PMOS threshold, about
+3.0 V, which no width of the NMOS removes.
+
+Pin-to-pin source short of the rated current
+--------------------------------------------
+
+With the 76.5 V source of the other zap benches, ``pin_to_pin`` delivered
+1.317 A at ss_hot, so its figures were withheld and the run failed.
+
+Cause: the 76.5 V keeps 1.33 A while the stressed pin stays under 10 V. In
+the pin-to-pin path the pulse crosses D_up of one cell and D_dn of the
+other, each with its well and contacts, and pad1 sits at 10.6 V at ss_hot,
+where the P-well lump is largest.
+
+Fix: the pin-to-pin source is 81.5 V (1.33 A x 50 ohm + 15 V). It delivers
+1.41 A at ss_hot and 1.44 to 1.47 A at the other corners.
+
+Reversed pulse read as a pass
+-----------------------------
+
+The TLP benches took ``current_a`` as the magnitude of the delivered
+current. On a stand-in with the pulse reversed, ``zap_ps`` printed 1.37 A
+and a supply peak of 0.0 V, which would meet a maximum row.
+
+Fix: every TLP bench takes the current with the sign of its own pulse, so
+a reversed pulse gives a negative ``current_a`` and no other figure
+(``test_reversed_pulse_gives_no_figure``, ``test_mode_current_against_the_pulse_is_negative``).
+
+Fast spikes in the HBM and pin-to-pin benches
+---------------------------------------------
+
+Until the clamp turns on, 0.3 to 0.4 ns after the relay closes, the HBM
+tester charges the supply at about 15 V/ns, and at ss_cold and ff_cold that
+spike is the supply's peak. A 20 ps step read it 1.4% low at tt and a 1 ns
+step 5.6% low. The HBM benches run the first 3 ns at 5 ps and the whole
+discharge to 2 us with steps of up to 1 ns, and each figure is the worse of
+the two runs. The pin-to-pin supply spikes 0.8 ns into the edge, and one
+20 ps run of the whole pulse took 18 to 28 s, near the 30 s a bench may
+take. It now runs the first 20 ns at 20 ps and the whole pulse at 100 ps,
+14 to 20 s a corner, and a stand-in spike that only the 20 ps run sees
+checks that the edge run is used.
+
+Plot variables in an ngspice condition
+--------------------------------------
+
+The first two-run ``pin_to_pin`` failed at every corner with "vector
+{tran1}.edge_end is not available", although its figures were printed.
+ngspice does not resolve a vector of another plot inside an ``if``
+condition, and ``signoff`` voids a run whose log has that warning. The
+deck now copies the vector with ``let`` first and tests the copy.

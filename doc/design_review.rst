@@ -11,7 +11,9 @@ it, with its result. Unless a row names another run, results of rows 1 to 19
 come from ``make corners`` (``signoff sim`` of every bench at every corner)
 with the drawn core extracted and the diodes and guard as schematic, and
 from ``signoff run signoff/ain_pad.toml`` on the same netlists. Rows 20 on
-come from the same runs with all five leaves drawn and extracted.
+come from the same runs with all five leaves drawn and extracted, and rows
+29 on from ``signoff run signoff/ain_pad.toml`` with the further stress
+modes in place.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +279,51 @@ come from the same runs with all five leaves drawn and extracted.
        is ``benches/zap_ps.sp`` with the table's control block, written by
        ``records/run.py``.
      - ``records/test_records.py``, ``make records``.
+   * - 29
+     - high
+     - In the powered mode an ideal supply through 1 ohm sinks the pulse and
+       holds VDD near 3.2 V with no clamp at all, so a half-on clamp passes.
+       A latch-on row could not fail, because a single inverter holds no
+       state and the kit has no parasitic bipolars.
+     - The bench's supply is a regulator that can only source
+       (``benches/regulator.inc``), behind 1 ohm and 10 nH with 1 nF and a
+       1 mA load, and the pulse starts once TRIG is within 5 mV of VDD. The
+       clamp's own current is printed. No latch-on row is written, and the
+       datasheet says that latch-up is not simulated.
+     - The planted fault ``clamp_units_removed`` (two units left) fails
+       ``supply_powered`` in the faults check: 4.85 to 6.23 V at four
+       corners, and at ss_hot the source delivers only 1.327 A, so that run
+       gives no figure. With an ideal supply in place of the regulator, the
+       same fault passed at tt with 3.29 V while the clamp carried 0.28 A
+       (one ``signoff sim`` of a patched copy).
+       ``test_regulator_sinks_nothing_above_its_setpoint`` and the
+       regulator's other tests. ``powered`` at every corner: the clamp
+       carries 1.38 to 1.39 A of the pulse.
+   * - 30
+     - medium
+     - An ESD rating at the largest HBM level that keeps the voltage limits
+       would read about 5 kV, a class the cell was not built for: the clamp
+       straps would carry over twice their sized 133 mA a unit, and the pad
+       would near the 10 V where D_dn breaks down.
+     - The ratings go no higher than the sized current (1.33 A TLP, 2 kV
+       HBM). The voltage-limited levels are given as simulated clamping
+       figures, with no class named.
+     - The datasheet's ESD ratings and its simulated clamping figures, from
+       ``signoff run signoff/ain_pad.toml`` and ``make records``.
+   * - 31
+     - high
+     - A powered cell meets the pulse with TRIG at the supply, so the
+       inverter's NMOS (30/0.18) fought the PMOS. The powered supply sat at
+       3.59 V and the input gate at 4.60 V at tt, and at 4.94 V at ff_cold,
+       against the 4.5 V row.
+     - The NMOS is 2/0.18, drawn inside the same ring (design notes, powered
+       supply held up by the inverter's NMOS).
+     - ``powered`` at every corner, extracted: supply at most 3.29 V and
+       input gate at most 4.38 V, both at ff_cold. Every locked row is met,
+       and the hold time at ff_cold grew from 1227 ns to 1846 ns.
+   * - 32
+     - medium
+     - The pin-to-pin pad sits near 10.6 V at ss_hot, not 8.8 V, so the
+       76.5 V source delivered 1.317 A and the bench's figures were withheld.
+     - The pin-to-pin source is 81.5 V (1.33 A x 50 ohm + 15 V).
+     - ``pin_to_pin`` at every corner delivers 1.41 to 1.47 A.

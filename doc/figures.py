@@ -26,12 +26,17 @@ COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 CORNERS = ("tt", "ss_hot")
 TLP_CORNERS = ("tt", "ss_hot", "ff_hot")
 LEAK_CORNERS = ("tt", "ff_hot")
+HBM_CORNERS = ("tt", "ss_cold")
+POWERED_CORNERS = ("tt", "ff_cold")
 
 # file, columns used, corners
 RECORDS = {
     "tlp_iv": ("tlp_iv.csv", ("corner", "current_a", "pad_v", "supply_v", "core_v"), TLP_CORNERS),
     "tlp_max": ("tlp_max.csv", ("corner", "max_current_a", "supply_peak_v"), TLP_CORNERS),
     "zap_ps": ("zap_ps_wave.csv", ("corner", "time_ns", "supply_v", "core_v", "gate_v"), CORNERS),
+    "hbm": ("hbm_ps_wave.csv", ("corner", "time_ns", "supply_v", "core_v", "gate_v"), HBM_CORNERS),
+    "powered": ("powered_wave.csv", ("corner", "time_ns", "supply_v", "core_v", "gate_v", "trig_v"),
+                POWERED_CORNERS),
     "leak": ("leak_temp.csv", ("corner", "temp_c", "supply_na", "pad_na"), LEAK_CORNERS),
     "pad_cap": ("pad_cap.csv", ("corner", "pad_v", "added_pf"), CORNERS),
     "noise": ("noise.csv", ("corner", "freq_hz", "core_nv_rthz"), CORNERS),
@@ -232,16 +237,14 @@ def draw_tlp_iv(data, path):
     plt.close(fig)
 
 
-def draw_zap_ps(data, path):
+def draw_wave(data, path, key, signals, title, legend="upper right"):
+    """Waveforms of one stress at typical (solid) and at the worst corner (dashed), with both limits."""
     fig, axes = figure()
-    signals = (("supply_v", "supply", "tab:blue"),
-               ("core_v", "input gate", "tab:green"),
-               ("gate_v", "clamp gate", "tab:purple"))
-    styles = {"tt": "-", "ss_hot": "--"}
-    for corner in CORNERS:
-        wave = data["records"]["zap_ps"][corner]
+    corners = RECORDS[key][2]
+    for corner, style in zip(corners, ("-", "--")):
+        wave = data["records"][key][corner]
         for column, name, colour in signals:
-            axes.plot(*curve(wave, "time_ns", column), color=colour, linestyle=styles[corner],
+            axes.plot(*curve(wave, "time_ns", column), color=colour, linestyle=style,
                       linewidth=1.2, label=f"{name}, {corner}")
 
     axes.axhline(data["supply_limit"], color="tab:blue", linestyle=":", linewidth=1.0,
@@ -250,10 +253,28 @@ def draw_zap_ps(data, path):
                  label=f"{data['gate_limit']:.1f} V input gate limit")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title(f"Pad-to-ground TLP, {RATED_CURRENT:.2f} A", fontsize=10)
+    axes.set_title(title, fontsize=10)
     bottom, top = axes.get_ylim()
     axes.set_ylim(min(0, bottom), max(top, data["gate_limit"] + 0.5))
-    save(fig, axes, path, title="transistors", title_fontsize=7, ncol=2, loc="upper right")
+    save(fig, axes, path, title="transistors", title_fontsize=7, ncol=2, loc=legend)
+
+
+SUPPLY = ("supply_v", "supply", "tab:blue")
+INPUT_GATE = ("core_v", "input gate", "tab:green")
+CLAMP_GATE = ("gate_v", "clamp gate", "tab:purple")
+
+
+def draw_zap_ps(data, path):
+    draw_wave(data, path, "zap_ps", (SUPPLY, INPUT_GATE, CLAMP_GATE), f"Pad-to-ground TLP, {RATED_CURRENT:.2f} A")
+
+
+def draw_hbm(data, path):
+    draw_wave(data, path, "hbm", (SUPPLY, INPUT_GATE, CLAMP_GATE), "Pad-to-ground HBM, 2 kV")
+
+
+def draw_powered(data, path):
+    draw_wave(data, path, "powered", (SUPPLY, INPUT_GATE, ("trig_v", "TRIG", "tab:gray")),
+              f"Pad-to-ground TLP on a powered cell, {RATED_CURRENT:.2f} A from 20 ns", legend="lower center")
 
 
 def draw_leakage(data, path):
@@ -299,6 +320,8 @@ def draw_noise(data, path):
 PICTURES = {
     "tlp_iv.png": draw_tlp_iv,
     "zap_ps.png": draw_zap_ps,
+    "hbm.png": draw_hbm,
+    "powered.png": draw_powered,
     "leakage.png": draw_leakage,
     "pad_cap.png": draw_pad_cap,
     "noise.png": draw_noise,

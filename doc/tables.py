@@ -13,6 +13,7 @@ from modes import MODES  # noqa: E402
 
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 LIMITS = ROOT / "signoff" / "ain_pad.limits.toml"
+CONFIG = ROOT / "signoff" / "ain_pad.toml"
 SUMMARY = ROOT / "records" / "summary.csv"
 BLOCKS = {
     "rc_detector": "Detector time constant, inverter on TRIG",
@@ -32,6 +33,25 @@ PATHS = {
     "dsn": "clamp drain junctions",
 }
 SCALED = {"mA": ("uA", 1e3)}
+# rows whose figure is not a transistor run of the extracted cell
+SOURCES = {
+    "model_agreement": "model against extracted",
+    "hbm_source_peak": "tester alone",
+    "hbm_source_rise": "tester alone",
+    "hbm_source_decay": "tester alone",
+}
+# stress, rating, and the rows of its supply, input gate and negative input gate
+RATINGS = (
+    ("HBM, PAD to VSS, both polarities", "2 kV", ("supply_hbm_pad",), ("gate_hbm_pad",),
+     ("gate_negative_hbm_pad",)),
+    ("HBM, VDD to VSS", "2 kV", ("supply_hbm_rail",), ("gate_hbm_rail",), ()),
+    ("TLP 100 ns, the six modes", "1.33 A", ("supply_pad_zap", "supply_rail_zap", "function"),
+     ("gate_positive_zap",), ("gate_negative_zap",)),
+    ("TLP 100 ns, pad to pad", "1.33 A", ("supply_pin_to_pin",), ("gate_pin_to_pin",),
+     ("gate_negative_pin_to_pin",)),
+    ("TLP 100 ns, PAD to VSS, powered", "1.33 A", ("supply_powered",), ("gate_powered",), ()),
+    ("TLP 1.2 ns, PAD and VDD to VSS", "1.33 A", ("supply_fast_zap",), (), ()),
+)
 
 
 class InputError(Exception):
@@ -119,6 +139,8 @@ def end(found, pick, unit):
 
 
 def limit_text(spec):
+    if "max" in spec and "min" in spec:
+        return f"{spec['min']:g} to {spec['max']:g} {spec['unit']}"
     if "max" in spec:
         return f"at most {spec['max']:g} {spec['unit']}"
     return f"at least {spec['min']:g} {spec['unit']}"
@@ -135,18 +157,18 @@ def table(header, rows, widths=None):
     return "\n".join(lines)
 
 
-def electrical(limits, values):
-    corners = [corner["name"] for corner in limits["corner"]]
-    abouts = [spec["about"] for spec in limits["spec"]]
+def characteristics(specs, corners, values):
+    """One line a row: its range over the corners, its typical figure, its limit and its source."""
+    abouts = [spec["about"] for spec in specs]
     rows = []
-    for spec in limits["spec"]:
+    for spec in specs:
         found = [(value, corner) for corner in spec.get("corners", corners)
                  for value in values.get((spec["name"], corner), [])]
         if not found:
             raise InputError(f"no figure for row {spec['name']}")
         unit = spec["unit"]
         typical = [value for value, corner in found if corner == "tt"]
-        source = "model against extracted" if spec["name"] == "model_agreement" else "extracted"
+        source = SOURCES.get(spec["name"], "extracted")
         if spec.get("samples"):
             source += f", {spec['samples']} mismatch samples"
         about = spec["about"] + (" (stretch)" if spec.get("stretch") else "")
@@ -158,6 +180,95 @@ def electrical(limits, values):
         rows.append([about, end(found, min, unit), show(typical[0], unit) if typical else "",
                      end(found, max, unit), limit_text(spec), source])
     return table(["Characteristic", "Min", "Typical", "Max", "Limit", "Source"], rows, [34, 14, 10, 14, 14, 14])
+
+
+def electrical(limits, values):
+    return characteristics(limits["spec"], [corner["name"] for corner in limits["corner"]], values)
+
+
+def stress(config, limits, values):
+    """The rows of the configuration beyond the locked ones."""
+    return characteristics(config["spec"], [corner["name"] for corner in limits["corner"]], values)
+
+
+def worst(values, rows, pick):
+    """The worst figure over rows and corners, as text with its corner."""
+    found = [(value, corner) for (row, corner), group in values.items() if row in rows for value in group]
+    if not found:
+        raise InputError(f"no figure for {', '.join(rows)}")
+    value, corner = pick(found)
+    return f"{value:.2f} V, {corner}"
+
+
+def ratings(values):
+    rows = []
+    for stress_name, rating, supply, gate, gate_min in RATINGS:
+        rows.append([stress_name, rating, worst(values, supply, max),
+                     worst(values, gate, max) if gate else "",
+                     worst(values, gate_min, min) if gate_min else ""])
+    return table(["Stress", "Rating", "Supply, worst", "Input gate, worst", "Input gate, negative, worst"],
+                 rows, [34, 12, 18, 18, 18])
+
+
+def read_search(path, level):
+    """{corner: best point} from a search's table of make records."""
+    if not path.is_file():
+        raise InputError(f"{path} is missing (make records writes it)")
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                found[record["corner"]] = {name: float(value) for name, value in record.items() if name != "corner"}
+            except (TypeError, ValueError):
+                raise InputError(f"{path}: garbled line {record}") from None
+    if not found or any(level not in point for point in found.values()):
+        raise InputError(f"{path} holds no {level}")
+    return found
+
+
+def clamping(hbm, fast, corners):
+    """The largest HBM level and 1.2 ns pulse inside the voltage limits at each corner, with what limits them."""
+    rows = []
+    for corner in corners:
+        if corner not in hbm or corner not in fast:
+            raise InputError(f"no HBM or 1.2 ns search at {corner}")
+        level = hbm[corner]
+        bound = "input gate" if level["gate_peak_v"] - 4.5 > level["supply_peak_v"] - 4.0 else "supply"
+        pulse = fast[corner]
+        side = "pad" if pulse["supply_peak_ps_v"] >= pulse["supply_peak_ds_v"] else "supply"
+        rows.append([corner, f"{level['max_level_v'] / 1000:.2f} kV", f"{level['peak_a']:.2f} A", bound,
+                     f"{pulse['max_current_a']:.2f} A", f"{side} to ground"])
+    return table(["Corner", "HBM level, pad to ground", "Its peak current", "Limited by",
+                  "1.2 ns pulse current", "Limited by the stress on"], rows)
+
+
+def plateaus(folder, corners):
+    """{corner: supply on the flat top} from the pin-to-pin bench's logs."""
+    found = {}
+    for corner in corners:
+        log = folder / corner / "run.log"
+        if not log.is_file():
+            raise InputError(f"{log} is missing (signoff run writes it)")
+        lines = [line for line in log.read_text().splitlines() if line.startswith("supply_plateau_v = ")]
+        if len(lines) != 1:
+            raise InputError(f"{log} has {len(lines)} supply_plateau_v lines, not one")
+        found[corner] = float(lines[0].split("=")[1])
+    return found
+
+
+def model_modes(figures, values, plateau, corners):
+    rows = []
+    for corner in corners:
+        found = figures[corner]
+        hbm = values[("supply_hbm_pad", corner)][0]
+        rows.append([corner, f"{found['model_hbm_peak_a']:.3f} A", f"{hbm:.3f} V", f"{found['model_hbm_supply_v']:.3f} V",
+                     f"{100 * abs(found['model_hbm_supply_v'] - hbm) / hbm:.1f} %",
+                     f"{found['model_pin_to_pin_current_a']:.3f} A", f"{plateau[corner]:.3f} V",
+                     f"{found['model_pin_to_pin_supply_v']:.3f} V",
+                     f"{100 * abs(found['model_pin_to_pin_supply_v'] - plateau[corner]) / plateau[corner]:.1f} %"])
+    return table(["Corner", "HBM peak, model", "HBM supply, transistors", "HBM supply, model", "Error",
+                  "Pin-to-pin current, model", "Pin-to-pin supply on the top, transistors",
+                  "Pin-to-pin supply, model", "Error"], rows)
 
 
 def blocks(build):
@@ -253,11 +364,18 @@ def fits(log):
 
 def generated(build):
     limits = tomllib.loads(LIMITS.read_text())
+    config = tomllib.loads(CONFIG.read_text())
     corners = [corner["name"] for corner in limits["corner"]]
     values = read_values(build / "signoff" / "ain_pad" / "spec" / "values.csv")
     figures = read_figures(build / "model" / "figures.txt")
     return {
         "electrical": electrical(limits, values),
+        "stress": stress(config, limits, values),
+        "ratings": ratings(values),
+        "clamping": clamping(read_search(build / "records" / "hbm_max.csv", "max_level_v"),
+                             read_search(build / "records" / "fast_max.csv", "max_current_a"), corners),
+        "model_modes": model_modes(figures, values,
+                                   plateaus(build / "signoff" / "ain_pad" / "spec" / "pin_to_pin", corners), corners),
         "blocks": blocks(build),
         "modes": modes(mode_supplies(build / "signoff" / "ain_pad" / "spec" / "modes", corners), corners),
         "model": model(figures, values, corners),

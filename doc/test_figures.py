@@ -24,6 +24,11 @@ def small_build(folder):
           "tt,1.45,76.5,2.08\nss_hot,1.41,76.5,2.27\nff_hot,1.43,76.5,2.13\n")
     write(records / "zap_ps_wave.csv", "corner,time_ns,pad_v,supply_v,core_v,gate_v\n"
           "tt,0,0,0,0,0\ntt,50,2.8,2.08,2.93,1.8\nss_hot,0,0,0,0,0\nss_hot,50,3.0,2.27,2.95,1.7\n")
+    write(records / "hbm_ps_wave.csv", "corner,time_ns,current_a,pad_v,supply_v,core_v,gate_v\n"
+          "tt,0,0,0,0,0,0\ntt,20,1.2,5.6,1.89,2.89,1.8\nss_cold,0,0,0,0,0,0\nss_cold,20,1.2,5.9,1.97,2.97,1.7\n")
+    write(records / "powered_wave.csv", "corner,time_ns,pad_v,supply_v,core_v,gate_v,trig_v\n"
+          "tt,0,1.8,1.8,1.8,0,1.8\ntt,100,7.1,3.1,4.07,2.9,2.0\n"
+          "ff_cold,0,1.98,1.98,1.98,0,1.98\nff_cold,100,7.3,3.3,4.38,3.1,2.2\n")
     write(records / "leak_temp.csv", "corner,temp_c,supply_na,pad_na,pad_signed_na\n"
           "tt,27,1.41,0.02,-0.02\ntt,85,50,0.18,-0.18\nff_hot,27,3,0.03,-0.03\nff_hot,85,92.7,0.18,-0.18\n")
     write(records / "pad_cap.csv", "corner,pad_v,added_pf\n"

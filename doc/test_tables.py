@@ -90,3 +90,55 @@ def test_typical_twin_of_an_every_corner_row_is_named():
     text = tables.electrical(limits, values)
     assert "* - worst supply, typical corner\n" in text
     assert "* - worst supply\n" in text
+
+
+# further stress modes
+
+def test_worst_over_rows_and_corners_in_either_order():
+    values = {("supply_pad_zap", "tt"): [2.05], ("function", "ss_hot"): [2.25], ("function", "ff_cold"): [1.98]}
+    assert tables.worst(values, ("supply_pad_zap", "function"), max) == "2.25 V, ss_hot"
+    assert tables.worst(values, ("function", "supply_pad_zap"), min) == "1.98 V, ff_cold"
+    with pytest.raises(tables.InputError):
+        tables.worst(values, ("supply_powered",), max)
+
+
+SEARCH = ("corner,max_level_v,peak_a,supply_peak_v,gate_peak_v\n"
+          "tt,4992,3.04,3.34,4.498\nss_cold,6400,3.9,3.999,4.2\n")
+FAST = ("corner,max_current_a,source_v,supply_peak_ps_v,supply_peak_ds_v\n"
+        "tt,1.95,105,3.99,3.97\nss_cold,2.1,110,3.90,3.995\n")
+
+
+def test_clamping_names_the_limit_that_binds_in_either_case(tmp_path):
+    hbm = tables.read_search(write(tmp_path / "hbm_max.csv", SEARCH), "max_level_v")
+    fast = tables.read_search(write(tmp_path / "fast_max.csv", FAST), "max_current_a")
+    text = tables.clamping(hbm, fast, ("tt", "ss_cold"))
+    tt, cold = text.split("* - tt\n")[1].split("* - ss_cold\n")
+    assert "4.99 kV" in tt and "input gate" in tt and "pad to ground" in tt
+    assert "6.40 kV" in cold and "- supply\n" in cold and "supply to ground" in cold
+    with pytest.raises(tables.InputError):
+        tables.clamping(hbm, fast, ("tt", "ff_hot"))
+
+
+@pytest.mark.parametrize("text", [SEARCH.replace("4992", "high"), "corner,peak_a\ntt,3.0\n"])
+def test_garbled_search_table_fails(tmp_path, text):
+    with pytest.raises(tables.InputError):
+        tables.read_search(write(tmp_path / "hbm_max.csv", text), "max_level_v")
+    with pytest.raises(tables.InputError):
+        tables.read_search(tmp_path / "absent.csv", "max_level_v")
+
+
+def test_plateaus_need_one_line_a_corner(tmp_path):
+    (tmp_path / "tt").mkdir()
+    write(tmp_path / "tt" / "run.log", "current_a = 1.44\nsupply_plateau_v = 1.4861\n")
+    assert tables.plateaus(tmp_path, ("tt",)) == {"tt": 1.4861}
+    write(tmp_path / "tt" / "run.log", "current_a = 1.44\n")
+    with pytest.raises(tables.InputError):
+        tables.plateaus(tmp_path, ("tt",))
+    with pytest.raises(tables.InputError):
+        tables.plateaus(tmp_path, ("ss_hot",))
+
+
+def test_limit_with_both_bounds():
+    assert tables.limit_text({"min": 1.2, "max": 1.48, "unit": "A"}) == "1.2 to 1.48 A"
+    assert tables.limit_text({"max": 4.0, "unit": "V"}) == "at most 4 V"
+    assert tables.limit_text({"min": -1.5, "unit": "V"}) == "at least -1.5 V"

@@ -57,16 +57,16 @@ ss_cold (1.62 V, -20 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -20 C).
 | Supply, TLP supply to ground (`zap_ds`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot | 2.34 V, ss_hot | 2.25 V, ss_hot | met |
 | Input gate, positive TLP (`zap_ps`) | at most 4.5 V | 3.06 V | 3.13 V, ss_cold | 2.99 V, ss_cold | 3.13 V, ss_cold | met |
 | Input gate, negative TLP (`zap_ns`) | at least -1.5 V | -1.00 V | -1.03 V, ss_cold | -0.91 V, ff_cold | -1.03 V, ss_cold | met |
-| Clamp hold time (`hold`) | at least 300 ns | 1679 ns | 1227 ns, ff_cold | 1227 ns, ff_cold | 1164 ns, ff_cold | met |
-| Clamp hold time, 10 mismatch samples | at least 300 ns | | 1224 ns, ff_cold | 1220 ns, ff_cold | | met |
-| Clamp current, power-up ramp (`powerup`) | at most 5 mA | 1.00 uA | 1.14 uA, ss_cold | 1.07 uA, ss_cold | 0.94 uA, ss_cold | met |
+| Clamp hold time (`hold`) | at least 300 ns | 2612 ns | 1846 ns, ff_cold | 1227 ns, ff_cold | 1751 ns, ff_cold | met |
+| Clamp hold time, 10 mismatch samples | at least 300 ns | | 1839 ns, ff_cold | 1220 ns, ff_cold | | met |
+| Clamp current, power-up ramp (`powerup`) | at most 5 mA | 1.01 uA | 1.22 uA, ff_hot | 1.07 uA, ss_cold | 1.03 uA, ff_hot | met |
 | Clamp current, 0.2 V step (`step`) | at most 5 mA | 83 uA | 87 uA, ss_hot | 73 uA, ss_hot | 61 uA, ss_hot | met |
 | Supply leakage, 1.8 V, 27 C, tt (`leak`) | at most 200 nA | 1.42 nA | | 1.41 nA | 1.38 nA | met |
 | Supply leakage, 1.98 V, 85 C, ff (`leak`) | at most 20 uA | | 92.7 nA, ff_hot | 92.7 nA, ff_hot | 92.2 nA, ff_hot | met |
 | Pad leakage, 1.98 V, 85 C (`leak`) | at most 1 nA | 0.042 nA | 0.042 nA, every corner | 0.18 nA | 0.032 nA | met |
 | Worst supply over six modes (`modes`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot | 2.34 V, ss_hot | 2.25 V, ss_hot | met |
-| Model against transistors (`model`, every corner in the datasheet) | at most 10 % | 0.03 % | 0.25 %, ss_cold (`make model`) | 0.26 %, ss_cold | | met |
-| Supply, 1.2 ns TLP (`zap_fast`, stretch) | at most 5.0 V | 3.62 V | 3.83 V, ss_hot | 3.88 V, ss_hot | 3.75 V, ss_hot | printed |
+| Model against transistors (`model`, every corner in the datasheet) | at most 10 % | 0.04 % | 0.26 %, ss_cold (`make model`) | 0.26 %, ss_cold | | met |
+| Supply, 1.2 ns TLP (`zap_fast`, stretch) | at most 5.0 V | 3.61 V | 3.82 V, ss_hot | 3.88 V, ss_hot | 3.74 V, ss_hot | printed |
 | Added pad capacitance (`pad_cap`, stretch) | at most 1.5 pF | 0.99 pF | 1.07 pF, ss_hot | 1.04 pF, ss_hot | 0.64 pF, ss_hot | printed |
 | Largest TLP current at a 4.0 V supply (`make records`, datasheet) | | 4.80 A | 3.61 A, ff_hot | 3.56 A, ff_hot | | recorded |
 
@@ -80,6 +80,51 @@ the guard now taps the rails beside the diodes and its small diodes carry
 with the bond pad and the routes, because the diodes' stripes are half as
 wide as planned. The schematic column drops the leaves' wiring, which explains its
 lower capacitance and step current. The design notes give each of these.
+The hold time moved since the "extracted core" column for another reason.
+The inverter's NMOS is now 2/0.18 instead of 30/0.18, for the powered stress
+mode below, so it pulls the clamp gate down later as TRIG charges. The
+power-up current, about a microamp against the 5 mA row, moved by 0.1 uA
+with it.
+
+Beyond the specification's six TLP modes, the cell is zapped as pads are
+qualified and used: a 2 kV human-body-model (HBM) zap from the network of
+the ESDA/JEDEC joint standard for human-body-model testing, a TLP from one
+pad to another on shared rails, and a TLP on a cell powered from a
+regulator that can only source. These are the project's own rows in
+`signoff/ain_pad.toml`, outside the lock, held at every corner on the
+extracted leaves by the same `signoff run`:
+
+| Row | Limit | tt, extracted | Worst, extracted | Sign-off |
+|---|---|---|---|---|
+| HBM tester alone into a short, 2 kV (`hbm_source`) | 1.20 to 1.48 A, 2 to 10 ns rise, 130 to 170 ns decay | 1.22 A, 8.64 ns, 150 ns | (tester alone, tt) | met |
+| Supply, HBM pad to ground (`hbm_ps`) | at most 4.0 V | 1.89 V | 2.01 V, ss_hot | met |
+| Input gate, HBM pad positive (`hbm_ps`) | at most 4.5 V | 2.89 V | 2.97 V, ss_cold | met |
+| Input gate, HBM pad negative (`hbm_ns`) | at least -1.5 V | -0.97 V | -1.01 V, ss_cold | met |
+| Supply, HBM supply to ground (`hbm_ds`) | at most 4.0 V | 1.89 V | 2.01 V, ss_hot | met |
+| Input gate, HBM supply to ground (`hbm_ds`) | at most 4.5 V | 1.11 V | 1.19 V, ss_cold | met |
+| Rail-to-rail supply, TLP pad to pad (`pin_to_pin`) | at most 4.0 V | 1.52 V | 1.64 V, ss_cold | met |
+| Input gates against VSS, pad to pad (`pin_to_pin`) | at most 4.5 V | 2.51 V | 2.60 V, ss_cold | met |
+| Input gates against VSS, pad to pad, negative (`pin_to_pin`) | at least -1.5 V | -1.00 V | -1.03 V, ss_cold | met |
+| Supply, TLP on a powered cell (`powered`) | at most 4.0 V | 3.12 V | 3.29 V, ff_cold | met |
+| Input gate, TLP on a powered cell (`powered`) | at most 4.5 V | 4.07 V | 4.38 V, ff_cold | met |
+
+The powered cell meets the pulse with TRIG at the supply, so its plateau
+sits near TRIG plus the inverter PMOS's threshold, about 1 V above the
+unpowered one. With the inverter's NMOS at its first 30/0.18 it fought the
+PMOS, and the input gate reached 4.60 V at tt and 4.94 V at ff_cold, so the
+NMOS is now 2/0.18 (design notes). The datasheet rates the cell at 2 kV HBM
+and 1.33 A TLP in every mode above, which is the current that its metal,
+vias and diode perimeter are sized for. Above the ratings, `make records`
+(transistors, extracted leaves) finds the input gate reaching 4.5 V first,
+at an HBM level of 4.99 kV at tt and at ff_hot (the worst corner), and the
+supply reaching 4.0 V under a 1.2 ns pulse of 1.98 A at tt and 1.65 A at
+ss_hot. These are clamping figures, not ratings, because no simulation here
+predicts damage. Latch-up is not simulated: the kit's models hold no
+parasitic bipolars. The Python model predicts the HBM supply within 0.3 %
+of the transistors at tt and at the hot corners, and 4.6 % and 3.4 % low at
+ss_cold and ff_cold, where the transistors' peak is the spike before the
+clamp turns on. It predicts the pin-to-pin supply on the flat top within
+0.6 % at every corner (`make model` against the extracted runs).
 
 Each drawn block has its own row in its own configuration, loaded by its
 next stage, from `signoff run signoff/CELL.toml` (extracted) and
@@ -88,7 +133,7 @@ flat extraction of the whole drawn cell, bond pad and routes included:
 
 | Block row | Limit | Worst, extracted | Worst, schematic | Sign-off |
 |---|---|---|---|---|
-| Detector time constant (`tau`) | at least 500 ns | 926 ns, ff_cold | 886 ns, ff_cold | pass |
+| Detector time constant (`tau`) | at least 500 ns | 912 ns, ff_cold | 872 ns, ff_cold | pass |
 | Supply in the first 2 ns, drawn inverter (`edge`) | at most 3.0 V | 1.64 V, ss_cold | 1.64 V, ss_cold | pass |
 | Clamp unit drop at 150 mA, its own metal and contacts (`drop`) | at most 2.5 V | 2.26 V, ss_hot | 2.26 V, ss_hot | pass |
 | Primary diodes' capacitance at half supply (`diode_cap`) | at most 1.2 pF | 0.965 pF, ss_hot | 0.545 pF, ss_hot | pass |
@@ -111,12 +156,16 @@ temperature ends) are in `doc/crossings.rst`, and all of them are met.
 `signoff run` ends in SIGNOFF PASS on every configuration in `signoff/`
 (`ain_pad`, `ain_pad_cell`, `primary_diodes`, `secondary_guard`,
 `rc_detector`, `trigger_inverter` and `clamp_unit`), and `signoff/pending`
-is empty. The five planted faults are caught: the reversed guard diode,
-now drawn in the guard's layout, by the pad leakage row (37 uA) and by the
-guard's LVS; the clamp units gated from TRIG by the supply leakage row and by
-the model's width test, which prints the model's supply moving from 2.085 V
-to 3.014 V; the drain vias left out of the clamp unit by its LVS; and one
-clamp unit's VSS strap left off the assembled cell by its LVS. The release
+is empty. The seven planted faults are caught. The reversed guard diode,
+drawn in the guard's layout, is caught by the pad leakage row (37 uA) and
+by the guard's LVS. The clamp units gated from TRIG are caught by the supply
+leakage row and by the model's width test, which prints the model's supply
+moving from 2.085 V to 3.014 V. The drain vias left out of the clamp unit
+and one clamp unit's VSS strap left off the assembled cell are caught by
+their LVS. The HBM tester without its series inductance rises in 0.08 ns
+and fails `hbm_source_rise`. With only two clamp units, the powered supply
+reaches 4.85 to 6.23 V and fails `supply_powered`, which it can only do
+because the bench's regulator cannot sink the pulse. The release
 run, `signoff run signoff/ain_pad.toml --release`, ended with this line:
 
     SIGNOFF PASS ain_pad: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
@@ -138,7 +187,7 @@ abstract, and `layout/lvs_view.py` derives the cell's LVS view from
 | `primary_diodes` | PAD VDD VSS | pd2nw_05v5 152.5 um^2 and pw2nd_05v5 305 um^2, 10 and 20 stripes of 0.5 x 30.5 um, a double guard ring, PAD on a met4 plate | 71.9 x 62.0 um |
 | `secondary_guard` | PAD CORE VDD VSS | res_generic_po 1 kohm in two legs, d_up 32 um^2 and d_dn 8 um^2 5 V diodes in their rings | 10.3 x 24.0 um |
 | `rc_detector` | VDD TRIG VSS | res_high_po 310 kohm in 8 segments, cap_mim_m3_1 3.2 pF in two plates | 67.3 x 42.7 um |
-| `trigger_inverter` | TRIG GATE VDD VSS | pfet_01v8 300/0.18, nfet_01v8 30/0.18 | 17.6 x 35.3 um |
+| `trigger_inverter` | TRIG GATE VDD VSS | pfet_01v8 300/0.18, nfet_01v8 2/0.18 | 17.6 x 35.3 um |
 | `clamp_unit` | VDD GATE VSS | nfet_01v8, 20 fingers of 15/0.18, P+ ring | 17.7 x 19.8 um |
 | `rail_clamp` | VDD VSS | detector, inverter, 10 clamp units, route loads | placed in `ain_pad` |
 | `ain_pad` | PAD CORE VDD VSS | the above, a 59 x 59 um met5 bond pad, rail, strap, contact and well lumps | 75 x 181.55 um, 13,616 um^2 |
@@ -181,6 +230,9 @@ cores with an empty HOME it took 3 min 13 s with 196 tests and the seven
 configurations, including the `model` bench (about 12 s a corner). One whole
 `signoff run signoff/ain_pad.toml` takes about 2 min 10 s on 8 cores, and
 `modes`, the longest bench, about 44 s a corner (six runs of about 7 s).
+Of the further stress modes, `pin_to_pin` takes 14 to 20 s a corner,
+`powered` about 14 s, each HBM bench 7 to 10 s and `hbm_source` 1 s
+(`signoff sim` at every corner, with other runs sharing the machine).
 While designing, `make bench BENCH=hold CORNER=ff_cold` runs one bench at
 one corner, `make corners` (or `make corners VIEW=schematic`) runs every
 bench at every corner into `build/corners/`, `make crossings` writes
@@ -188,18 +240,22 @@ bench at every corner into `build/corners/`, `make crossings` writes
 every leaf and the assembled cell, `build/layout/ain_pad.lef` and
 `build/lvs/ain_pad.spice`. The datasheet's records run outside CI: `make
 model` runs the model bench at every corner into `build/model/`, `make
-records` runs the transistor points of the curves (`records/`, about 10
-minutes with two runs at once) and writes `records/summary.csv`, and after
+records` runs the transistor points of the curves and the searches of the
+ESD levels (`records/`, 8 min 46 s with four runs at once,
+`RECORDS_JOBS=4`) and writes `records/summary.csv`, and after
 `make test`, `make datasheet` draws the curves and the layout pictures and
 fills the datasheet's tables.
 
 The benches are plain ngspice decks in `benches/`, except `modes`, which runs
 the six stress modes as six ngspice runs of one cell (`benches/modes.py`).
-Our own measurement code (the TLP current gate, the worst over the modes,
-the hold time, the edge window, the detector's time constant, the unit's
-drop, the current and leakage scaling, the model's fits) is tested in
-`tests/` on stand-in circuits with known answers, and the records' and the
-datasheet's readers in `records/` and `doc/`.
+Our own measurement code (the TLP current gate and its sign, the worst over
+the modes, the hold time, the edge window, the detector's time constant, the
+unit's drop, the current and leakage scaling, the HBM waveform's peak, rise
+and decay, the worse of an edge run and a whole run, the worse of two cells,
+TRIG's settling, the clamp current from its strap, the regulator that cannot
+sink, the model's fits and its HBM and pin-to-pin paths) is tested in
+`tests/` on stand-in circuits with known answers, and the records' searches
+and readers and the datasheet's readers in `records/` and `doc/`.
 
 The figures above are simulations of the extracted core unless a column says
 schematic. A sign-off run prints SIGNOFF PASS, SIGNOFF OPEN, SIGNOFF PARTIAL
