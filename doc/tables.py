@@ -104,14 +104,20 @@ def read_summary(path):
     return found
 
 
+def bench_log(folder, corner, name):
+    """The text of one bench's log at one corner of a sign-off run."""
+    log = folder / corner / name
+    if not log.is_file():
+        raise InputError(f"{log} is missing (signoff run writes it)")
+    return log, log.read_text()
+
+
 def mode_supplies(folder, corners):
     """{(mode, corner): supply} from the modes bench's logs."""
     found = {}
     for corner in corners:
-        log = folder / corner / "command.log"
-        if not log.is_file():
-            raise InputError(f"{log} is missing (signoff run writes it)")
-        for line in log.read_text().splitlines():
+        log, text = bench_log(folder, corner, "command.log")
+        for line in text.splitlines():
             match = re.match(r"^supply_v_(\w+) = ([-+0-9.eE]+)$", line.strip())
             if match:
                 found[(match.group(1), corner)] = float(match.group(2))
@@ -246,10 +252,8 @@ def plateaus(folder, corners):
     """{corner: supply on the flat top} from the pin-to-pin bench's logs."""
     found = {}
     for corner in corners:
-        log = folder / corner / "run.log"
-        if not log.is_file():
-            raise InputError(f"{log} is missing (signoff run writes it)")
-        lines = [line for line in log.read_text().splitlines() if line.startswith("supply_plateau_v = ")]
+        log, text = bench_log(folder, corner, "run.log")
+        lines = [line for line in text.splitlines() if line.startswith("supply_plateau_v = ")]
         if len(lines) != 1:
             raise InputError(f"{log} has {len(lines)} supply_plateau_v lines, not one")
         found[corner] = float(lines[0].split("=")[1])

@@ -1,5 +1,6 @@
 """Runs a bench's own measurement code on a stub circuit of known waveforms."""
 
+import os
 import re
 import subprocess
 import tempfile
@@ -28,6 +29,14 @@ def figures(output):
     return found
 
 
+def run_deck(path, root=ROOT, folder=None):
+    """Figures and output of one ngspice batch run of a deck, in folder (its own by default), with $ROOT set."""
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120,
+                            cwd=folder or path.parent, env={**os.environ, "ROOT": str(root)})
+    output = result.stdout + result.stderr
+    return figures(output), output
+
+
 def run(bench, case):
     """Figures printed by the bench's control blocks over tests/cases/CASE.sp."""
     stub = (ROOT / "tests" / "cases" / f"{case}.sp").read_text()
@@ -35,10 +44,7 @@ def run(bench, case):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True,
-                                text=True, timeout=120, cwd=folder)
-    output = result.stdout + result.stderr
-    return figures(output), output
+        return run_deck(path)
 
 
 def close(value, expected, tolerance=0.01):

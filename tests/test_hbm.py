@@ -1,10 +1,9 @@
-import os
 import shutil
 import subprocess
 
 import pytest
 
-from spice import ROOT, close, figures, run
+from spice import ROOT, close, run, run_deck
 
 # the tester into a short, from the closed form of its series RLC
 PEAK_A = 1.2205
@@ -16,10 +15,7 @@ VOLTAGES = ("supply_peak_v", "gate_peak_v", "gate_min_v")
 
 def source_deck(root, folder):
     """Figures of benches/hbm_source.sp run whole under ROOT=root."""
-    done = subprocess.run(["ngspice", "-b", str(root / "benches" / "hbm_source.sp")], cwd=folder,
-                          capture_output=True, text=True, timeout=120, env=dict(os.environ, ROOT=str(root)))
-    log = done.stdout + done.stderr
-    return figures(log), log
+    return run_deck(root / "benches" / "hbm_source.sp", root, folder)
 
 
 # source waveform

@@ -1,25 +1,20 @@
-import os
-import subprocess
 import tempfile
 from pathlib import Path
 
 import pytest
 
-from spice import ROOT, close, figures, run
+from spice import ROOT, close, run, run_deck
 
 ROWS = ("supply_peak_v", "gate_peak_v", "supply_plateau_v", "clamp_a")
 
 
 def run_alone(case):
-    """Figures printed by tests/cases/CASE.sp run as a deck of its own, with $ROOT set."""
+    """Figures printed by tests/cases/CASE.sp run as a deck of its own."""
     stub = (ROOT / "tests" / "cases" / f"{case}.sp").read_text()
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(f"* {case}\n{stub}.end\n")
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                                timeout=120, cwd=folder, env={**os.environ, "ROOT": str(ROOT)})
-    output = result.stdout + result.stderr
-    return figures(output), output
+        return run_deck(path)
 
 
 # figures of the powered zap
