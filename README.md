@@ -226,9 +226,10 @@ installed by the Makefile.
     make test       # own measurement tests, then signoff run on every configuration
 
 `.ci/run` installs what it uses and calls `make test`. In a clean clone on 8
-cores with an empty HOME it took 3 min 13 s with 196 tests and the seven
-configurations, including the `model` bench (about 12 s a corner). One whole
-`signoff run signoff/ain_pad.toml` takes about 2 min 10 s on 8 cores, and
+cores with an empty HOME it took 2 min 39 s with 273 tests and the seven
+configurations, including the `model` bench (about 16 s a corner) and the
+further stress modes. One whole
+`signoff run signoff/ain_pad.toml` takes about 2 min 20 s on 8 cores, and
 `modes`, the longest bench, about 44 s a corner (six runs of about 7 s).
 Of the further stress modes, `pin_to_pin` takes 14 to 20 s a corner,
 `powered` about 14 s, each HBM bench 7 to 10 s and `hbm_source` 1 s
