@@ -228,7 +228,9 @@ installed by the Makefile.
 `.ci/run` installs what it uses and calls `make test`. In a clean clone on 8
 cores with an empty HOME it took 2 min 39 s with 273 tests and the seven
 configurations, including the `model` bench (about 16 s a corner) and the
-further stress modes. One whole
+further stress modes; a later run of the same commit on a freshly booted
+machine took 6 min 43 s, with the apt and pip installs and 250 s for the
+27 rows of `ain_pad`. One whole
 `signoff run signoff/ain_pad.toml` takes about 2 min 20 s on 8 cores, and
 `modes`, the longest bench, about 44 s a corner (six runs of about 7 s).
 Of the further stress modes, `pin_to_pin` takes 14 to 20 s a corner,
