@@ -8,7 +8,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "records"))
 
+from hbm import GATE_LIMIT_V, SUPPLY_LIMIT_V  # noqa: E402
 from modes import MODES  # noqa: E402
 
 DATASHEET = ROOT / "doc" / "datasheet.rst"
@@ -58,19 +60,28 @@ class InputError(Exception):
     pass
 
 
+def text_of(path, writer):
+    """The text of a run's file; a missing one is an error that names what writes it."""
+    if not path.is_file():
+        raise InputError(f"{path} is missing ({writer} writes it)")
+    return path.read_text()
+
+
+def read_csv(path, writer, parse):
+    """(line, parse(line)) for each line of a CSV table; a garbled line is an error."""
+    for record in csv.DictReader(text_of(path, writer).splitlines()):
+        try:
+            yield record, parse(record)
+        except (KeyError, TypeError, ValueError):
+            raise InputError(f"{path}: garbled line {record}") from None
+
+
 def read_values(path):
     """{(row, corner): [values]} from a sign-off run's values.csv; samples add values."""
-    if not path.is_file():
-        raise InputError(f"{path} is missing (signoff run writes it)")
     values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                value = float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                raise InputError(f"{path}: garbled line {record}") from None
-            corner = record["where"].split()[0]
-            values.setdefault((record["row"], corner), []).append(value)
+    for record, value in read_csv(path, "signoff run", lambda record: float(record["value"])):
+        corner = record["where"].split()[0]
+        values.setdefault((record["row"], corner), []).append(value)
     if not values:
         raise InputError(f"{path} holds no figure")
     return values
@@ -78,10 +89,8 @@ def read_values(path):
 
 def read_figures(path):
     """{corner: {name: value}} from the model's lines 'model CORNER: name=value, ...'."""
-    if not path.is_file():
-        raise InputError(f"{path} is missing (make model writes it)")
     found = {}
-    for line in path.read_text().splitlines():
+    for line in text_of(path, "make model").splitlines():
         match = re.match(r"^model (\w+): (.*)$", line)
         if not match:
             raise InputError(f"{path}: unparsed line {line!r}")
@@ -95,9 +104,7 @@ def read_figures(path):
 
 def read_summary(path):
     """{(figure, corner): (value, unit)} from records/summary.csv; a failed run stays text."""
-    if not path.is_file():
-        raise InputError(f"{path} is missing (make records writes it)")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    lines = [line for line in text_of(path, "make records").splitlines() if not line.startswith("#")]
     found = {}
     for record in csv.DictReader(lines):
         found[(record["figure"], record["corner"])] = (record["value"], record["unit"])
@@ -107,9 +114,7 @@ def read_summary(path):
 def bench_log(folder, corner, name):
     """The text of one bench's log at one corner of a sign-off run."""
     log = folder / corner / name
-    if not log.is_file():
-        raise InputError(f"{log} is missing (signoff run writes it)")
-    return log, log.read_text()
+    return log, text_of(log, "signoff run")
 
 
 def mode_supplies(folder, corners):
@@ -218,15 +223,11 @@ def ratings(values):
 
 def read_search(path, level):
     """{corner: best point} from a search's table of make records."""
-    if not path.is_file():
-        raise InputError(f"{path} is missing (make records writes it)")
     found = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                found[record["corner"]] = {name: float(value) for name, value in record.items() if name != "corner"}
-            except (TypeError, ValueError):
-                raise InputError(f"{path}: garbled line {record}") from None
+    for record, point in read_csv(path, "make records",
+                                  lambda record: {name: float(value) for name, value in record.items()
+                                                  if name != "corner"}):
+        found[record["corner"]] = point
     if not found or any(level not in point for point in found.values()):
         raise InputError(f"{path} holds no {level}")
     return found
@@ -239,7 +240,8 @@ def clamping(hbm, fast, corners):
         if corner not in hbm or corner not in fast:
             raise InputError(f"no HBM or 1.2 ns search at {corner}")
         level = hbm[corner]
-        bound = "input gate" if level["gate_peak_v"] - 4.5 > level["supply_peak_v"] - 4.0 else "supply"
+        bound = "input gate" if level["gate_peak_v"] - GATE_LIMIT_V > level["supply_peak_v"] - SUPPLY_LIMIT_V \
+            else "supply"
         pulse = fast[corner]
         side = "pad" if pulse["supply_peak_ps_v"] >= pulse["supply_peak_ds_v"] else "supply"
         rows.append([corner, f"{level['max_level_v'] / 1000:.2f} kV", f"{level['peak_a']:.2f} A", bound,
@@ -262,14 +264,15 @@ def plateaus(folder, corners):
 
 def model_modes(figures, values, plateau, corners):
     rows = []
+    def beside(model, transistors):
+        return [f"{transistors:.3f} V", f"{model:.3f} V", f"{100 * abs(model - transistors) / transistors:.1f} %"]
+
     for corner in corners:
         found = figures[corner]
-        hbm = values[("supply_hbm_pad", corner)][0]
-        rows.append([corner, f"{found['model_hbm_peak_a']:.3f} A", f"{hbm:.3f} V", f"{found['model_hbm_supply_v']:.3f} V",
-                     f"{100 * abs(found['model_hbm_supply_v'] - hbm) / hbm:.1f} %",
-                     f"{found['model_pin_to_pin_current_a']:.3f} A", f"{plateau[corner]:.3f} V",
-                     f"{found['model_pin_to_pin_supply_v']:.3f} V",
-                     f"{100 * abs(found['model_pin_to_pin_supply_v'] - plateau[corner]) / plateau[corner]:.1f} %"])
+        rows.append([corner, f"{found['model_hbm_peak_a']:.3f} A",
+                     *beside(found["model_hbm_supply_v"], values[("supply_hbm_pad", corner)][0]),
+                     f"{found['model_pin_to_pin_current_a']:.3f} A",
+                     *beside(found["model_pin_to_pin_supply_v"], plateau[corner])])
     return table(["Corner", "HBM peak, model", "HBM supply, transistors", "HBM supply, model", "Error",
                   "Pin-to-pin current, model", "Pin-to-pin supply on the top, transistors",
                   "Pin-to-pin supply, model", "Error"], rows)
@@ -317,16 +320,10 @@ def model(figures, values, corners):
 
 def read_tlp(path):
     """{corner: [(current, input gate)]} from make records' TLP I-V points."""
-    if not path.is_file():
-        raise InputError(f"{path} is missing (make records writes it)")
     found = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                point = (float(record["current_a"]), float(record["core_v"]))
-            except (KeyError, TypeError, ValueError):
-                raise InputError(f"{path}: garbled line {record}") from None
-            found.setdefault(record["corner"], []).append(point)
+    for record, point in read_csv(path, "make records",
+                                  lambda record: (float(record["current_a"]), float(record["core_v"]))):
+        found.setdefault(record["corner"], []).append(point)
     return found
 
 
@@ -357,9 +354,7 @@ def capacity(summary, figures, points, gate_limit):
 
 def fits(log):
     """The model bench's fit lines at one corner, as a table."""
-    if not log.is_file():
-        raise InputError(f"{log} is missing (make model writes it)")
-    rows = [re.match(r"^fit ([^:]+): (.*)$", line).groups() for line in log.read_text().splitlines()
+    rows = [re.match(r"^fit ([^:]+): (.*)$", line).groups() for line in text_of(log, "make model").splitlines()
             if line.startswith("fit ")]
     if not rows:
         raise InputError(f"{log} holds no fit")

@@ -142,3 +142,14 @@ def test_limit_with_both_bounds():
     assert tables.limit_text({"min": 1.2, "max": 1.48, "unit": "A"}) == "1.2 to 1.48 A"
     assert tables.limit_text({"max": 4.0, "unit": "V"}) == "at most 4 V"
     assert tables.limit_text({"min": -1.5, "unit": "V"}) == "at least -1.5 V"
+
+
+def test_model_modes_puts_each_model_figure_beside_its_transistor_figure():
+    figures = {"tt": {"model_hbm_peak_a": 1.3, "model_hbm_supply_v": 2.1,
+                      "model_pin_to_pin_current_a": 1.36, "model_pin_to_pin_supply_v": 1.45}}
+    text = tables.model_modes(figures, {("supply_hbm_pad", "tt"): [2.0]}, {"tt": 1.6}, ("tt",))
+    cells = [line.strip("*- ") for line in text.split("* - tt\n")[1].splitlines()]
+    # HBM: transistors 2.0 V, model 2.1 V, 5 % off; pin to pin: 1.6 V, 1.45 V, 9.4 % off
+    assert cells[:8] == ["1.300 A", "2.000 V", "2.100 V", "5.0 %", "1.360 A", "1.600 V", "1.450 V", "9.4 %"]
+    with pytest.raises(KeyError):
+        tables.model_modes(figures, {}, {"tt": 1.6}, ("tt",))

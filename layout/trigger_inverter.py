@@ -117,7 +117,8 @@ def draw(layout):
     # The ring keeps the height of a 15 um row, so the cell's outline and ports
     # stay where the assembled cell expects them.
     nmos_bottom = TAP + DIFF_TO_TAP
-    nmos_row = nmos_bottom + 0.5 + RAIL + RAIL_GAP
+    vss_bar = (0.0, nmos_bottom + 0.5, cell_width, nmos_bottom + 0.5 + RAIL)
+    nmos_row = vss_bar[3] + RAIL_GAP
     nmos_left = (cell_width - width_n) / 2
     n_spans, n_bar, n_diff = row(cell, layout, nmos_left, nmos_row,
                                  NMOS_FINGERS, bar_below=False, finger=NMOS_FINGER)
@@ -138,10 +139,10 @@ def draw(layout):
     well_top = n_ring_outer[3] + WELL_OVER_TAP
     box(cell, layout, "nwell", 0.0, well_bottom, cell_width, well_top)
 
-    # met2 bars across the cell: GATE low on the PMOS, VDD above it, VSS low on the NMOS
+    # met2 bars across the cell: GATE low on the PMOS, VDD above it, and VSS, placed
+    # with the NMOS row above it
     gate_bar = (0.0, pmos_bottom + 0.5, cell_width, pmos_bottom + 0.5 + RAIL)
     vdd_bar = (0.0, gate_bar[3] + RAIL_GAP, cell_width, gate_bar[3] + RAIL_GAP + RAIL)
-    vss_bar = (0.0, nmos_bottom + 0.5, cell_width, nmos_bottom + 0.5 + RAIL)
     for bar in (gate_bar, vdd_bar, vss_bar):
         box(cell, layout, "met2", *bar)
 

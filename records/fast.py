@@ -1,15 +1,10 @@
 """fast: the largest 1.2 ns, 100 ps-rise pulse that keeps the supply at 4.0 V, pad and supply to ground."""
 
-import os
-import sys
 from pathlib import Path
 
+import search
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import spice_run  # noqa: E402
-
-import search  # noqa: E402
 
 BENCH = ROOT / "benches" / "zap_fast.sp"
 CONTROL = ROOT / "records" / "fast.control"
@@ -28,10 +23,8 @@ NAMES = ("current_a", "supply_peak_v", *MODE_NAMES)
 
 def deck(source_v, header, netlist):
     """The zap_fast deck at another source voltage, with the record's control block."""
-    text = search.level_deck(BENCH.read_text(), CONTROL.read_text(), r"^vtlp_", RATED_SOURCE_V,
-                             f"{source_v:.6g}", 4)
-    title, rest = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{rest.replace('$ROOT', str(ROOT))}"
+    return search.bench_deck(search.level_deck(BENCH.read_text(), CONTROL.read_text(), r"^vtlp_",
+                                               RATED_SOURCE_V, f"{source_v:.6g}", 4), header, netlist)
 
 
 def figures(log):
@@ -49,15 +42,8 @@ def within(point):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = Path(os.environ["SIGNOFF_DIR"])
-
-    def point(source_v):
-        log = spice_run.run(work / f"source_{source_v:.4f}", "fast", deck(source_v, header, netlist))
-        return {"source_v": source_v, **figures(log)}
-
-    search.search(point, FIRST_SOURCE_V, SOURCE_RATIO, within, NAMES, MAX_POINTS, MAX_HALVINGS, CURRENT_TOLERANCE)
+    search.run_search("fast", deck, figures, FIRST_SOURCE_V, SOURCE_RATIO, within, NAMES, MAX_POINTS,
+                      MAX_HALVINGS, CURRENT_TOLERANCE)
 
 
 if __name__ == "__main__":

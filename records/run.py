@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import fast
+import hbm
 import search
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,7 +40,9 @@ class Record:
     temps: tuple = ()
 
 
-EVERY_CORNER = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+# the lock's corners, as signoff/corners.py copies them
+EVERY_CORNER = tuple(corner["name"]
+                     for corner in tomllib.loads((ROOT / "signoff" / "corners.toml").read_text())["corner"])
 
 RECORDS = (
     Record("tlp", ("tt", "ss_hot", "ff_hot"), log="command.log"),
@@ -134,14 +138,14 @@ def tlp_rows(corner, figures):
 
 # searched limits: each point with whether it kept within the limits, and the best one
 SEARCHES = {
-    # bench: (points table, best table, level, limits by figure)
-    "hbm": ("hbm_levels", "hbm_max", "level_v", {"supply_peak_v": 4.0, "gate_peak_v": 4.5}),
-    "fast": ("fast_levels", "fast_max", "source_v", {"supply_peak_ps_v": 4.0, "supply_peak_ds_v": 4.0}),
+    # bench: (points table, best table, level, the search's module, whose within() tests the limits)
+    "hbm": ("hbm_levels", "hbm_max", "level_v", hbm),
+    "fast": ("fast_levels", "fast_max", "source_v", fast),
 }
 
 
 def search_rows(bench, corner, figures):
-    points_table, best_table, level, limits = SEARCHES[bench]
+    points_table, best_table, level, module = SEARCHES[bench]
     names = COLUMNS[points_table][1:-1]
     count = 0
     while f"{level}_{count + 1}" in figures:
@@ -150,8 +154,9 @@ def search_rows(bench, corner, figures):
         raise ValueError(f"{bench} printed {count} points")
     points = []
     for number in range(1, count + 1):
-        row = [figure(figures, f"{name}_{number}") for name in names]
-        kept = all(row[names.index(name)] <= limit for name, limit in limits.items())
+        point = {name: figure(figures, f"{name}_{number}") for name in (level, *module.NAMES)}
+        row = [point[name] for name in names]
+        kept = module.within(point)
         points.append([corner, *row, "yes" if kept else "no"])
     if points[-1][-1] != "no" or any(row[-1] != "yes" for row in points[:-1]):
         raise ValueError(f"{bench} points do not end at the first one past the limits")

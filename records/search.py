@@ -1,7 +1,14 @@
 """Searches of the records: levels rising by a ratio until a limit is passed, then halved to it."""
 
+import os
 import re
+import sys
+from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice_run  # noqa: E402
 LINE = re.compile(r"^(\w+) = (.*)$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
@@ -70,6 +77,28 @@ def search(point, first, ratio, within, names, count, halvings, tolerance, level
     best = bisect(point, points[-2], points[-1], within, halvings, tolerance, level, measure)
     print("\n".join(report(points, best, (level, *names))), flush=True)
     return points, best
+
+
+def run_search(name, deck, figures, first, ratio, within, names, count, halvings, tolerance,
+               level="source_v", measure="current_a"):
+    """search() inside a signoff command bench: each point is deck(value, header, netlist) run by ngspice
+    in a folder of its own under the bench's folder, and figures(log) read from it."""
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = Path(os.environ["SIGNOFF_DIR"])
+
+    def point(value):
+        log = spice_run.run(work / f"{level}_{value:.4f}", name, deck(value, header, netlist))
+        return {level: value, **figures(log)}
+
+    return search(point, first, ratio, within, names, count, halvings, tolerance, level, measure)
+
+
+def bench_deck(text, header, netlist):
+    """A bench deck as a command bench writes it: the corner's header and cell netlist after its title,
+    and $ROOT spelt out."""
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest.replace('$ROOT', str(ROOT))}"
 
 
 def with_control(bench, control):

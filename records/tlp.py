@@ -1,15 +1,10 @@
 """tlp: TLP I-V of the whole cell, pad to ground, and the largest current that keeps the supply at 4.0 V."""
 
-import os
-import sys
 from pathlib import Path
 
+import search
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import spice_run  # noqa: E402
-
-import search  # noqa: E402
 
 TEMPLATE = ROOT / "records" / "tlp.sp"
 PAD_UNDER_TEST = ROOT / "benches" / "pad_under_test.inc"
@@ -56,21 +51,10 @@ def bisect(simulate, first, second, count=MAX_HALVINGS):
     return search.bisect(simulate, first, second, within, count, CURRENT_TOLERANCE)
 
 
-def simulate(source_v, work, header, netlist):
-    log = spice_run.run(work / f"source_{source_v:.4f}", "tlp", deck(source_v, header, netlist))
-    return {"source_v": source_v, **figures(log)}
-
-
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = Path(os.environ["SIGNOFF_DIR"])
-
-    def point(source_v):
-        return simulate(source_v, work, header, netlist)
-
     # I-V sweep, then the largest current at the supply limit
-    search.search(point, FIRST_SOURCE_V, SOURCE_RATIO, within, NAMES, MAX_POINTS, MAX_HALVINGS, CURRENT_TOLERANCE)
+    search.run_search("tlp", deck, figures, FIRST_SOURCE_V, SOURCE_RATIO, within, NAMES, MAX_POINTS, MAX_HALVINGS,
+                      CURRENT_TOLERANCE)
 
 
 if __name__ == "__main__":

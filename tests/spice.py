@@ -37,14 +37,21 @@ def run_deck(path, root=ROOT, folder=None):
     return figures(output), output
 
 
-def run(bench, case):
-    """Figures printed by the bench's control blocks over tests/cases/CASE.sp."""
-    stub = (ROOT / "tests" / "cases" / f"{case}.sp").read_text()
-    deck = f"* {bench} measurement on {case}\n{stub}\n{bench_controls(bench)}.end\n"
+def run_text(deck):
+    """Figures and output of one ngspice batch run of a deck's text, in a folder of its own."""
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(deck)
         return run_deck(path)
+
+
+def case_text(case):
+    return (ROOT / "tests" / "cases" / f"{case}.sp").read_text()
+
+
+def run(bench, case):
+    """Figures printed by the bench's control blocks over tests/cases/CASE.sp."""
+    return run_text(f"* {bench} measurement on {case}\n{case_text(case)}\n{bench_controls(bench)}.end\n")
 
 
 def close(value, expected, tolerance=0.01):

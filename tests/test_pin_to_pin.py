@@ -56,26 +56,19 @@ def test_worst_gate_in_either_cell(case, cell_1, cell_2, worst):
 
 # current gate and missing inputs
 
-def test_withholds_below_rated_current():
-    found, log = run("pin_to_pin", "pin_to_pin_short")
-    assert close(found["current_a"], 1.29), log
-    assert "supply_peak_v" not in found
-    for name in GATE_FIGURES:
-        assert name not in found
+# below the rated current, and with no VSS to take the supply and gates against
+@pytest.mark.parametrize("case,current", [("pin_to_pin_short", 1.29), ("pin_to_pin_no_vss", 1.37)])
+def test_gives_the_current_but_no_supply_or_gate(case, current):
+    found, log = run("pin_to_pin", case)
+    assert close(found["current_a"], current), log
+    for name in ("supply_peak_v",) + GATE_FIGURES:
+        assert name not in found, log
 
 
 def test_missing_source_gives_nothing():
     found, log = run("pin_to_pin", "pin_to_pin_no_source")
     for name in ("current_a", "supply_peak_v") + GATE_FIGURES:
         assert name not in found, log
-
-
-def test_missing_vss_gives_no_supply_or_gate():
-    found, log = run("pin_to_pin", "pin_to_pin_no_vss")
-    assert close(found["current_a"], 1.37), log
-    assert "supply_peak_v" not in found
-    for name in GATE_FIGURES:
-        assert name not in found
 
 
 def test_missing_core_gives_no_worst_gate():

@@ -1,20 +1,13 @@
-import tempfile
-from pathlib import Path
-
 import pytest
 
-from spice import ROOT, close, run, run_deck
+from spice import case_text, close, run, run_text
 
 ROWS = ("supply_peak_v", "gate_peak_v", "supply_plateau_v", "clamp_a")
 
 
 def run_alone(case):
     """Figures printed by tests/cases/CASE.sp run as a deck of its own."""
-    stub = (ROOT / "tests" / "cases" / f"{case}.sp").read_text()
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "deck.sp"
-        path.write_text(f"* {case}\n{stub}.end\n")
-        return run_deck(path)
+    return run_text(f"* {case}\n{case_text(case)}.end\n")
 
 
 # figures of the powered zap
