@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES := rc_detector trigger_inverter clamp_unit primary_diodes secondary_guard
 SETUP := build/setup.done
 
-.PHONY: all setup signoff test unit bench corners crossings layout model records datasheet clean
+.PHONY: all setup signoff test unit bench corners crossings layout model records dio_share datasheet clean
 
 all: signoff
 
@@ -120,3 +120,16 @@ RECORDS_JOBS ?= 3
 
 records: $(SETUP) layout signoff/corners.toml
 	$(PYTHON) records/run.py --jobs $(RECORDS_JOBS)
+
+# the drivers' share of dio_pad's zaps with the final stage's well lumps in
+# place and shorted, at every corner, for the design notes (outside CI); the
+# first line of each run goes to build/dio_share/share.txt
+DIO_SHARE := zap_ps zap_ns zap_ps_shorted zap_ns_shorted
+
+dio_share: $(SETUP) layout
+	@mkdir -p build/dio_share && rm -f build/dio_share/share.txt
+	@status=0; for bench in $(DIO_SHARE); do for corner in $(CORNERS); do \
+	  if signoff sim records/dio_share.toml $$bench --corner $$corner > build/dio_share/$$bench.$$corner.txt 2>&1; \
+	  then head -1 build/dio_share/$$bench.$$corner.txt >> build/dio_share/share.txt; \
+	  else echo "$$bench $$corner: run failed" >> build/dio_share/share.txt; status=1; fi; done; done; \
+	  grep -o "^[a-z_]* [a-z_]*:\|driver_share_pct_[a-z]*_[a-z]*=[0-9.]*" build/dio_share/share.txt; exit $$status

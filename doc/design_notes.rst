@@ -490,3 +490,63 @@ The first two-run ``pin_to_pin`` failed at every corner with "vector
 ngspice does not resolve a vector of another plot inside an ``if``
 condition, and ``signoff`` voids a run whose log has that warning. The
 deck now copies the vector with ``let`` first and tests the copy.
+
+Break-before-make by skew alone
+-------------------------------
+
+The first pre-driver of ``dio_pad``'s output driver had no gap of its own.
+Each NAND and NOR was followed by inverters sized so that the edge which
+turns a final device off is three to four times faster than the edge which
+turns it on. Shoot-through was about 1.4% of the load's charge, but the same
+driver with every skew reversed reached only 1.6%, so the planted fault of a
+reversed break-before-make could not fail the row.
+
+Cause: the 15 pF on the pad holds the drain of the device being turned off
+near its source during the first part of the edge, so an overlap of the two
+gates drew almost no current. The skew only set how fast the gates moved,
+not whether both devices could be on at once.
+
+Fix: each leg's NAND and NOR take A and a copy of A delayed by three
+inverters at L = 0.3 um. A device turns on only when both copies agree and
+turns off at either, so every output edge starts with both devices off for
+0.42 ns at tt (0.28 ns at ff_cold, 0.67 ns at ss_cold). A to PAD grows by
+about 0.5 ns, to 2.34 ns at ss_cold against the 3 ns row. With the gating
+reversed, the ``break_before_make_reversed`` fault gives 18.4% to 20.2% at
+the five corners, against the 10% row (``signoff run`` of the faults check
+on a development configuration with the same rows).
+
+Idle supply current of the pre-driver
+-------------------------------------
+
+With the first output driver in place, ``dio_idle`` read 1.50 uA at ff_hot
+against the 1 uA row (IE low, PAD at half the supply), while a stand-in
+driver gave 0.10 uA.
+
+Cause: the thin-oxide PMOS of the pre-driver were 0.15 um long. Off with
+1.98 V across it at ff, 85 C, a pfet_01v8 leaks 4.8 nA per um at 0.15 um
+and 0.04 nA per um at 0.18 um, and the off PMOS of the gate drivers add up
+to tens of microns.
+
+Fix: every thin-oxide PMOS of the driver and the receiver is 0.18 um long,
+for about 6% less drive. ``dio_idle`` at ff_hot then reads 0.11 uA, and the
+delays and the disable time at ss_hot move by 0.1 ns or less (disable 2.68 ns
+against 3 ns).
+
+Schmitt falling threshold at slow and cold
+------------------------------------------
+
+Once the receiver's devices lost the stress model's ``sa``, ``sb`` and
+``sd`` (like the rest of the project's schematics, because Magic does not
+extract them), ``dio_schmitt`` at ss_cold gave a falling threshold of
+0.352 VDD against the 0.35 VDD row, and narrowing the feedback PMOS p3 to
+the least width moved it only to 0.354 VDD.
+
+Cause: while the Schmitt's output is low, p3 pulls the middle node of the
+PMOS stack down to about one threshold above VSS, and at ss_cold that
+threshold is largest. The input must then fall that much further before p2
+turns on.
+
+Fix: p3 is 0.42/0.5 um, and the NMOS feedback n3 grew from 0.42 to 0.70 um
+to keep the hysteresis at fast and hot. Over the five corners the rising
+threshold is at most 0.621 VDD (ss_cold), the falling at least 0.388 VDD
+(ss_cold) and the hysteresis at least 0.245 V (ff_hot).

@@ -1,0 +1,6 @@
+* Y follows the supply, so IE low has not held it low
+vsupply vdd 0 pwl(0 0 1u 1.8)
+rload vdd 0 3.6meg
+vsource source 0 pwl(0 0 1u 0.9)
+rsource source pad 50
+ry y vdd 1k
