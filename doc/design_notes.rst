@@ -550,3 +550,70 @@ Fix: p3 is 0.42/0.5 um, and the NMOS feedback n3 grew from 0.42 to 0.70 um
 to keep the hysteresis at fast and hot. Over the five corners the rising
 threshold is at most 0.621 VDD (ss_cold), the falling at least 0.388 VDD
 (ss_cold) and the hysteresis at least 0.245 V (ff_hot).
+
+Drivers' share of the zap current
+---------------------------------
+
+The g5v0d10v5 cards put a fixed 50 ohm body network in every instance, so
+the final stage's share of a pad pulse depends on how many instances it is
+written as. The stage is written one instance a finger (70 PMOS and 24 NMOS
+fingers), and each leg's well reaches its rail through a lump computed from
+the rows its netlist implies (``cells/dio_pad.spice``): 60 and 27 ohm for
+the PMOS legs' N-well and 184 and 123 ohm for the NMOS legs' P-well at
+typical, with the well lumps' corners and temperature coefficients.
+
+``make dio_share`` runs ``zap_ps`` and ``zap_ns`` at every corner with the
+lumps in place and with them shorted (driver and receiver as schematic, the
+shared leaves extracted). The share is the final stage's strap current over
+the pulse current, in percent, for the driver off, its PMOS on and its NMOS
+on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - ``zap_ps``, lumps in place
+     - 22.5 / 28.9 / 24.3
+     - 23.3 / 29.4 / 25.3
+     - 24.1 / 31.1 / 26.0
+     - 20.8 / 26.3 / 22.6
+     - 22.1 / 28.6 / 23.8
+   * - ``zap_ps``, lumps shorted
+     - 58.8 / 59.8 / 59.6
+     - 63.4 / 64.2 / 64.0
+     - 62.7 / 63.8 / 63.3
+     - 54.3 / 55.3 / 55.2
+     - 54.3 / 55.7 / 55.2
+   * - ``zap_ns``, lumps in place
+     - 6.4
+     - 8.0
+     - 6.7
+     - 6.1
+     - 5.5
+   * - ``zap_ns``, lumps shorted
+     - 46.1
+     - 55.1
+     - 47.4
+     - 44.0
+     - 37.3
+
+Under NS the share is the same in all three states, because the
+pre-driver is unpowered and the NMOS drains conduct as diodes. Under PS the
+PMOS carries a share even when it is off, because its channel conducts in
+reverse once PAD is above VDD. With the lumps shorted at tt the PMOS takes
+60 %, not the 77 % that the plan's hand estimate gave, because the netlist
+has 70 fingers (not 73) and the 0.61 ohm of source contacts lies in series.
+
+The drain metal, contacts and tap rings are sized for the larger share,
+with the lumps shorted at ss_hot: 0.85 A through the PMOS under PS and
+0.73 A through the NMOS under NS. At 2.25 mA a licon, the 12 NMOS drain
+strips of 8 um need 27 licons each, where one column on a 0.58 um strip
+holds 23. The driver's drawing must therefore lengthen or add NMOS fingers,
+or widen their drain strips for two columns. The drain contacts' own
+resistance (about 0.6 ohm on the PMOS) is not in the netlist, so the
+printed shares are upper bounds on that account.

@@ -13,7 +13,10 @@ with the drawn core extracted and the diodes and guard as schematic, and
 from ``signoff run signoff/ain_pad.toml`` on the same netlists. Rows 20 on
 come from the same runs with all five leaves drawn and extracted, and rows
 29 on from ``signoff run signoff/ain_pad.toml`` with the further stress
-modes in place.
+modes in place. Rows 33 to 37 come from the review of the digital pad's
+plan, and their results from ``signoff run signoff/dio_pad.toml`` in a
+clean-clone ``.ci/run`` (shared leaves extracted, driver and receiver as
+schematic) and from ``make dio_share``.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +330,67 @@ modes in place.
        76.5 V source delivered 1.317 A and the bench's figures were withheld.
      - The pin-to-pin source is 81.5 V (1.33 A x 50 ohm + 15 V).
      - ``pin_to_pin`` at every corner delivers 1.41 to 1.47 A.
+   * - 33
+     - high
+     - Both g5v0d10v5 cards put a fixed 50 ohm body network in every
+       instance, so the drivers' share of a pad pulse, and with it the drain
+       metal, the 10.5 V row and the agreement of schematic and extraction,
+       would rest on how many instances the final stage is written as.
+     - The final stage is written one instance a finger, as Magic extracts
+       it. Each leg's well taps come out on a port of their own, joined to
+       the rails in ``dio_pad`` by lumps computed from the rows and tap
+       contacts with the well lumps' sheet resistances, corners and
+       temperature coefficients. The 10.5 V row is read on that netlist.
+     - ``make dio_share``: under PS the drivers take 26 to 31 % with the
+       lumps in place and 55 to 64 % with them shorted, under NS 6 to 8 %
+       and 37 to 55 % (design notes, drivers' share of the zap current). The
+       thick-oxide rows reach at most 6.63 V (pad negative to VDD, ss_hot).
+   * - 34
+     - high
+     - The run-time count covered ``ain_pad`` alone. The zaps in three
+       driver states come to about 45 whole-cell runs, and Liberty tables
+       to thousands of transients.
+     - The three states of a zap run in one ngspice process a mode, in turn
+       with ``alter`` on the input ties (13.8 s against 19.3 s for three
+       copies of the cell in one transient). The Liberty characteriser is
+       not built yet and stands in ``signoff/pending``.
+     - The clean-clone ``.ci/run`` took 10 min 27 s, of which ``dio_pad``
+       took 213 s for its rows and 36 s for its faults. Every new bench
+       took 11 to 31 s at ss_cold.
+   * - 35
+     - medium
+     - A shoot-through bound taken from supply charge fails a driver with
+       no overlap at all, because VDD also charges the final stage's gates
+       and the pad's own capacitance.
+     - The final stage takes VDD and VSS through straps of its own, with
+       the pre-driver on a separate feed, and the figure is the smaller of
+       the two strap currents integrated over each edge. The bound stays.
+       A gap made only by skewed edges could not be told from a reversed
+       one, so the pre-driver gates a delayed copy of A (design notes,
+       break-before-make by skew alone).
+     - ``shoot_through`` at every corner: at most 1.53 % (ss_hot). The
+       ``break_before_make_reversed`` fault fails it in the faults check.
+       The strap integral is tested on two overlapping pulses in both
+       orders and with a missing strap (``test_output_driver.py``).
+   * - 36
+     - medium
+     - Once the driver is off, PAD has only its leakage, so a disable time
+       into 15 pF alone would take tens of microseconds and no figure.
+     - Enable and disable use the three-state test load, 15 pF and 1 kohm
+       to the rail opposite the driven level, and disable is timed from
+       OE's 50 % point until PAD has moved 10 % of VDD. The 3 ns bound
+       stays.
+     - ``oe_disable_high`` and ``oe_disable_low`` at every corner: at most
+       2.68 ns (ss_hot). The disable time is tested on a known RC discharge,
+       with OE never falling and PAD never driven (``test_output_driver.py``).
+   * - 37
+     - low
+     - With an inverting Schmitt, a NAND to Y gives Y = PAD or not IE, so Y
+       is high whenever IE is low.
+     - The receiver ends in a NOR of the Schmitt's output and IE's
+       complement, so Y = PAD and IE.
+     - ``function`` at every corner includes IE low with PAD high and low:
+       0 wrong samples of 26. ``test_function_counts_wrong_samples`` has a
+       stand-in that follows PAD while IE is low and counts one wrong
+       sample. The logic check's IE-low vectors wait for the Verilog and
+       Liberty views.

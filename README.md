@@ -5,7 +5,8 @@ biopotential chip. It carries a 1.33 A, 100 ns transmission-line pulse (TLP,
 10 ns rise, 50 ohm source) without taking the protected supply above 4.0 V,
 and leaks well under 1 nA into a high-impedance electrode. Every pad carries
 its own rail clamp, so the protection does not depend on where the pad sits
-on the ring.
+on the ring. Beside it, `dio_pad` is the chip's bidirectional 1.8 V digital
+pad on the same protection, with its own section below.
 
 The kit models no snapback, so the rail clamp is an RC-triggered nfet_01v8
 array that carries the whole pulse through its channel. The primary diodes
@@ -215,6 +216,99 @@ corner in `clamp_error_pct`. It reads the clamp width from the netlist that
 it simulates, so units dropped from `rail_clamp` move its figure. The fits
 and the netlist reading are tested in `tests/test_model.py`.
 
+## dio_pad, the digital pad
+
+`dio_pad` is a bidirectional 1.8 V digital pad for the chip's SPI,
+interrupt and reset lines to a microcontroller or radio. It keeps the whole
+protection of `ain_pad`, the same drawn primary diodes, guard and rail
+clamp with the same rail lumps (`cells/dio_pad.spice` places `ain_pad`
+itself), and adds a thick-oxide output driver with two drive strengths and
+tri-state, a Schmitt receiver with input enable, and weak pulls. There is
+one supply, so no level shifter is needed.
+
+```
+        A, OE, DS ──> pre-driver (thin oxide, break-before-make) ──> P and N gates
+                                                                     │
+ PAD ──┬──────── output driver (g5v0d10v5, 2 mA and 6 mA legs) ───── straps ── VDD, VSS
+       │
+   primary_diodes
+       │
+       └── R_ser (secondary_guard) ── CORE ──┬── Schmitt, cut by IE ── NOR ──> Y
+                                             └── pulls (PU, PD), 50 kohm
+ VDD, VSS ─── rail_clamp (detector, inverter, ten clamp units)
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| PAD | inout | bond pad |
+| A | in | data driven onto PAD while OE is high |
+| OE | in | output enable; low leaves both drivers off |
+| DS | in | drive select; low gives the 2 mA leg, high adds the 6 mA leg |
+| IE | in | input enable; low holds Y low and cuts the receiver's current whatever PAD does |
+| PU, PD | in | weak pull-up and pull-down on CORE; PU wins when both are high |
+| Y | out | PAD's level (PAD and IE), to the core |
+| VDD, VSS | supply | 1.62 to 1.98 V, as `ain_pad` |
+
+The final stage is pfet_g5v0d10v5 and nfet_g5v0d10v5 at L = 0.5 um, 700 um
+of PMOS in 10 um fingers and 192 um of NMOS in 8 um fingers, written one
+instance a finger because the kit's cards put a fixed body network in
+every instance. Its gates see PAD, which reaches 6 to 7 V under the TLP, so
+it is thick oxide. The pre-driver gives each device's gate a gap of 0.3 to
+0.7 ns with both devices off at every edge. The receiver and the pulls sit
+behind R_ser on CORE, which the guard holds within a diode drop of the
+rails, so they are thin oxide.
+
+The rows below are the project's own, at the five corners of the lock,
+from `signoff run signoff/dio_pad.toml` in a clean-clone `.ci/run` of the
+commit that added the cell. The shared leaves are extracted (capacitance
+only). The driver and the receiver are schematics with estimated wire
+loads, because they are not drawn yet. Every row is met.
+
+| Row | Limit | tt | Worst |
+|---|---|---|---|
+| VOL at 2 mA, DS low / 8 mA, DS high (`dio_drive`) | at most 0.45 V | 0.188 / 0.194 V | 0.349 / 0.357 V, ss_hot |
+| VDD - VOH at -2 mA / -8 mA (`dio_drive`) | at most 0.45 V | 0.184 / 0.195 V | 0.325 / 0.357 V, ss_cold |
+| A to PAD, 15 pF, DS high, rise / fall (`dio_delay`) | at most 3 ns | 1.53 / 1.79 ns | 2.37 ns ss_cold / 2.55 ns ss_hot |
+| A to PAD, 15 pF, DS low, rise / fall (`dio_delay`) | at most 8 ns | 3.51 / 4.11 ns | 5.79 ns ss_cold / 5.93 ns ss_hot |
+| OE to PAD enable, high / low (`dio_enable`) | at most 3 ns | 1.30 / 1.37 ns | 2.08 ns ss_cold / 1.98 ns ss_hot |
+| OE to PAD disable, high / low (`dio_enable`) | at most 3 ns | 2.51 / 2.15 ns | 2.68 / 2.27 ns, ss_hot |
+| Shoot-through charge, worse edge (`dio_shoot`) | at most 10 % of 15 pF x VDD | 1.40 % | 1.53 %, ss_hot |
+| Schmitt rising threshold (`dio_schmitt`) | at most 0.65 VDD | 0.597 VDD | 0.621 VDD, ss_cold |
+| Schmitt falling threshold (`dio_schmitt`) | at least 0.35 VDD | 0.442 VDD | 0.387 VDD, ss_cold |
+| Hysteresis (`dio_schmitt`) | at least 0.15 V | 0.278 V | 0.245 V, ff_hot |
+| PAD to Y, slower edge (`dio_receive`) | at most 1 ns | 0.49 ns | 0.64 ns, ss_cold |
+| Pull-up, PAD at 0 / pull-down, PAD at VDD (`dio_pulls`) | 25 to 100 kohm | 56.2 / 52.4 kohm | 47.8 to 65.3 / 44.9 to 60.4 kohm |
+| Pad leakage, tri-stated, 1.98 V, 85 C (`dio_leak`) | at most 100 nA | 4.30 nA | 8.89 nA, ff |
+| Supply current, IE low, PAD at VDD/2 (`dio_idle`) | at most 1 uA | 0.002 uA | 0.109 uA, ff_hot |
+| Supply leakage, 1.8 V, 27 C, tt (`dio_leak`) | at most 200 nA | 1.66 nA | |
+| Supply leakage, 1.98 V, 85 C, ff (`dio_leak`) | at most 20 uA | | 112 nA, ff_hot |
+| Function, 25 MHz into 15 pF, outside driver, IE low (`dio_function`) | no wrong sample | 0 of 26 | 0 of 26, every corner |
+| Clamp current while toggling from the powered-mode supply (`dio_toggle`) | at most 5 mA | 0.055 mA | 0.081 mA, ff_cold |
+| Supply, TLP pad to ground (`zap_ps`, worst driver state) | at most 4.0 V | 2.06 V | 2.19 V, ss_hot |
+| Supply, TLP supply to ground (`zap_ds`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot |
+| Supply, worst of the six modes (`zap_*`, `modes_*`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot |
+| CORE, positive TLP (`zap_ps`) | at most 4.5 V | 3.04 V | 3.11 V, ss_cold |
+| CORE, negative TLP (`zap_ns`) | at least -1.5 V | -0.99 V | -1.02 V, ss_cold |
+| Any two terminals of a thick-oxide device, six modes | at most 10.5 V | 5.53 V | 6.63 V, ss_hot (pad negative to VDD) |
+
+The zap and modes benches run the driver in each of its three unpowered
+states (both drivers off, PMOS on, NMOS on) and take the worst. While the
+pad toggles, VDD droops by 21 to 31 mV and overshoots by 15 to 19 mV
+(`dio_toggle`, printed). The pad capacitance that the whole cell adds
+at half the supply and 1 MHz, the receiver's gate included, is 1.49 pF at
+tt and from 1.39 pF (ff_cold) to 1.60 pF (ss_hot), and up to 1.73 pF with
+PAD at 0 V (`signoff sim` of `dio_pad_cap` at each corner, printed and not
+bounded). The drivers' drains carry 26 to 31 % of a pad-positive pulse and
+6 to 8 % of a pad-negative one; the design notes give both views of that
+share, with the well lumps in place and shorted.
+
+The pad is not fail-safe. With VDD off, a high level on PAD powers VDD
+through D_up and the PMOS drains, so a powered neighbour must not drive
+PAD while this chip is off.
+
+The driver and the receiver are not drawn yet, and `dio_pad` has no
+Liberty or Verilog view yet. Those stand in `signoff/pending`.
+
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the chip
@@ -226,11 +320,14 @@ installed by the Makefile.
     make test       # own measurement tests, then signoff run on every configuration
 
 `.ci/run` installs what it uses and calls `make test`. In a clean clone on 8
-cores with an empty HOME it took 2 min 39 s with 273 tests and the seven
-configurations, including the `model` bench (about 16 s a corner) and the
-further stress modes; a later run of the same commit on a freshly booted
-machine took 6 min 43 s, with the apt and pip installs and 250 s for the
-27 rows of `ain_pad`. One whole
+cores with an empty HOME it took 10 min 27 s with 355 tests and the eight
+configurations, the apt and pip installs included. Of that, `dio_pad` took
+213 s for its 40 rows and 36 s for its two faults. Before `dio_pad`, a run
+with 273 tests and seven configurations took 2 min 39 s, and 6 min 43 s on
+a freshly booted machine, with 250 s for the 27 rows of `ain_pad`. Each of
+`dio_pad`'s benches takes 11 to 31 s at ss_cold (`signoff sim` with other
+runs sharing the machine), the longest being `dio_delay`, and each zap or
+mode bench runs the three driver states in one ngspice process. One whole
 `signoff run signoff/ain_pad.toml` takes about 2 min 20 s on 8 cores, and
 `modes`, the longest bench, about 44 s a corner (six runs of about 7 s).
 Of the further stress modes, `pin_to_pin` takes 14 to 20 s a corner,
@@ -241,7 +338,9 @@ one corner, `make corners` (or `make corners VIEW=schematic`) runs every
 bench at every corner into `build/corners/`, `make crossings` writes
 `doc/crossings.rst`, and `make layout` writes `build/layout/CELL.gds` for
 every leaf and the assembled cell, `build/layout/ain_pad.lef` and
-`build/lvs/ain_pad.spice`. The datasheet's records run outside CI: `make
+`build/lvs/ain_pad.spice`. `make dio_share` runs `dio_pad`'s `zap_ps` and
+`zap_ns` at every corner with the driver's well lumps in place and shorted
+(`records/dio_share.toml`, outside CI). The datasheet's records run outside CI: `make
 model` runs the model bench at every corner into `build/model/`, `make
 records` runs the transistor points of the curves and the searches of the
 ESD levels (`records/`, 8 min 46 s with four runs at once,
@@ -250,13 +349,18 @@ ESD levels (`records/`, 8 min 46 s with four runs at once,
 fills the datasheet's tables.
 
 The benches are plain ngspice decks in `benches/`, except `modes`, which runs
-the six stress modes as six ngspice runs of one cell (`benches/modes.py`).
+the six stress modes as six ngspice runs of one cell (`benches/modes.py`),
+and `dio_pad`'s zap and mode benches (`benches/dio_zap.py`), which find the
+thick-oxide devices and their terminals in ngspice's own expanded listing.
 Our own measurement code (the TLP current gate and its sign, the worst over
 the modes, the hold time, the edge window, the detector's time constant, the
 unit's drop, the current and leakage scaling, the HBM waveform's peak, rise
 and decay, the worse of an edge run and a whole run, the worse of two cells,
 TRIG's settling, the clamp current from its strap, the regulator that cannot
-sink, the model's fits and its HBM and pin-to-pin paths) is tested in
+sink, the model's fits and its HBM and pin-to-pin paths, and for `dio_pad`
+the strap-current integral, the enable and disable times, the Schmitt
+thresholds, the pull resistance, the wrong samples, the drivers' share, the
+worst driver state and the thick-oxide terminal maximum) is tested in
 `tests/` on stand-in circuits with known answers, and the records' searches
 and readers and the datasheet's readers in `records/` and `doc/`.
 
