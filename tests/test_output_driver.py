@@ -3,6 +3,47 @@ import pytest
 from spice import close, run
 
 SHOOT_ROWS = ("shoot_rise_pct", "shoot_fall_pct", "shoot_pct")
+DRIVE_ROWS = ("vol_2ma_v", "vol_8ma_v", "voh_drop_2ma_v", "voh_drop_8ma_v")
+DELAY_ROWS = ("delay_fast_rise_ns", "delay_fast_fall_ns", "delay_slow_rise_ns", "delay_slow_fall_ns")
+
+
+# output levels, each from its own window
+
+def test_drive_known_levels():
+    found, log = run("dio_drive", "dio_drive_known")
+    assert close(found["vol_2ma_v"], 0.2), log
+    assert close(found["vol_8ma_v"], 0.3)
+    assert close(found["voh_drop_2ma_v"], 0.2)
+    assert close(found["voh_drop_8ma_v"], 0.3)
+
+
+def test_drive_missing_pad_gives_nothing():
+    found, log = run("dio_drive", "dio_drive_no_pad")
+    for name in DRIVE_ROWS:
+        assert name not in found, log
+
+
+# A to PAD, each edge in its own window
+
+def test_delay_known_edges():
+    found, log = run("dio_delay", "dio_delay_known")
+    # 50 % of a 0.1 ns A edge to 50 % of a 0.2 ns PAD edge
+    assert close(found["delay_fast_rise_ns"], 1.5), log
+    assert close(found["delay_fast_fall_ns"], 1.8)
+    assert close(found["delay_slow_rise_ns"], 3.5)
+    assert close(found["delay_slow_fall_ns"], 4.1)
+
+
+def test_delay_edges_are_not_swapped():
+    found, log = run("dio_delay", "dio_delay_swapped")
+    assert close(found["delay_fast_rise_ns"], 1.8), log
+    assert close(found["delay_fast_fall_ns"], 1.5)
+
+
+def test_delay_missing_pad_gives_nothing():
+    found, log = run("dio_delay", "dio_delay_no_pad")
+    for name in DELAY_ROWS:
+        assert name not in found, log
 
 
 # shoot-through charge from the two strap drops

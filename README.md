@@ -358,7 +358,8 @@ unit's drop, the current and leakage scaling, the HBM waveform's peak, rise
 and decay, the worse of an edge run and a whole run, the worse of two cells,
 TRIG's settling, the clamp current from its strap, the regulator that cannot
 sink, the model's fits and its HBM and pin-to-pin paths, and for `dio_pad`
-the strap-current integral, the enable and disable times, the Schmitt
+the output levels, the A-to-PAD delays, the strap-current integral, the
+enable and disable times, the Schmitt
 thresholds, the pull resistance, the wrong samples, the drivers' share, the
 worst driver state and the thick-oxide terminal maximum) is tested in
 `tests/` on stand-in circuits with known answers, and the records' searches
