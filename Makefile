@@ -1,7 +1,7 @@
 # ain_pad: ESD-protected analog input pad on SKY130
 
 CONFIG := signoff/ain_pad.toml
-CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/cells.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/cells.toml signoff/dio_cells.toml,$(wildcard signoff/*.toml))
 BENCHES := zap_ps zap_ns zap_ds modes hold powerup step leak zap_fast pad_cap \
   hbm_source hbm_ps hbm_ns hbm_ds pin_to_pin powered
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
