@@ -170,8 +170,13 @@ class Placed:
         return self.leaf.metal(name).transformed(self.trans.to_itype(DBU))
 
 
-def draw(layout, folder):
-    top = layout.create_cell("ain_pad")
+def draw(layout, folder, name="ain_pad", channel=0.0, core_route=True):
+    """The protection's floorplan in a new top cell, with its pins and the places a variant builds on.
+
+    channel: met2 left off the outer side of the VSS side bus, for signals that pass the diodes.
+    core_route: CORE runs down the left margin to the core edge.
+    """
+    top = layout.create_cell(name)
     leaves = {name: Leaf(layout, folder, name) for name in LEAVES}
     missing = [name for name, leaf in leaves.items() if not leaf.present]
     if missing:
@@ -329,9 +334,11 @@ def draw(layout, folder):
 
     # CORE down the left margin
     core = placed_guard.pin("CORE", "met2")
-    box(top, layout, "met2", CORE_X, core.bottom, core.right, core.top)
-    box(top, layout, "met2", CORE_X, 0, CORE_X + CORE_ROUTE, core.top)
-    core_pin = db.DBox(CORE_X, 0, CORE_X + CORE_ROUTE, 1.0)
+    core_pin = None
+    if core_route:
+        box(top, layout, "met2", CORE_X, core.bottom, core.right, core.top)
+        box(top, layout, "met2", CORE_X, 0, CORE_X + CORE_ROUTE, core.top)
+        core_pin = db.DBox(CORE_X, 0, CORE_X + CORE_ROUTE, 1.0)
 
     # side buses from the diodes
     # Each of the diodes' 2.7 um bars carries only 0.5 A, so strips on met1 to
@@ -351,10 +358,13 @@ def draw(layout, folder):
             else db.DBox(bar.right + 0.1, bar.bottom, side.right, side.top)
         for metal in METALS[:4]:
             low = low_metals if metal in ("met1", "met2") and side is left_side else side.bottom
-            box(top, layout, metal, side.left, low, side.right, side.top)
+            left = side.left + channel if side is left_side and metal in ("met1", "met2") else side.left
+            box(top, layout, metal, side.left + channel if side is left_side and metal == "met2" else side.left,
+                low, side.right, side.top)
             if metal != "met4":
-                cut_array(top, layout, CUT_ABOVE[metal], beside)
-                cut_array(top, layout, CUT_ABOVE[metal], db.DBox(side.left, low, side.right, bar.bottom - 0.1))
+                cut_array(top, layout, CUT_ABOVE[metal], db.DBox(max(left, beside.left), beside.bottom,
+                                                                 beside.right, beside.top))
+                cut_array(top, layout, CUT_ABOVE[metal], db.DBox(left, low, side.right, bar.bottom - 0.1))
     keepouts.append(to_region(right_side))
 
     # bond pad with its via4 ring
@@ -398,18 +408,22 @@ def draw(layout, folder):
         blocked += grown(region, WIDE_SPACE["met4"])
     draw_region(top, layout, "met4", opened(vss_plate - blocked, 0.3))
 
-    # ports
-    port(top, layout, "met5", "PAD", pad.left, pad.bottom, pad.right, pad.top)
-    port(top, layout, "met2", "CORE", core_pin.left, core_pin.bottom, core_pin.right, core_pin.top)
-    pins = {"PAD": [("met5", pad)], "CORE": [("met2", core_pin)], "VDD": [], "VSS": []}
+    # pins, labelled by the caller
+    pins = {"PAD": [("met5", pad)], "CORE": [("met2", core_pin)] if core_pin else [], "VDD": [], "VSS": []}
     for left in (0.0, WIDTH - 2.0):
-        vdd = db.DBox(left, snap(detector_top - 0.7), left + 2.0, edge_top)
-        vss = db.DBox(left, row_a, left + 2.0, array_top)
-        port(top, layout, "met5", "VDD", vdd.left, vdd.bottom, vdd.right, vdd.top)
-        port(top, layout, "met4", "VSS", vss.left, vss.bottom, vss.right, vss.top)
-        pins["VDD"].append(("met5", vdd))
-        pins["VSS"].append(("met4", vss))
-    return top, pins, height
+        pins["VDD"].append(("met5", db.DBox(left, snap(detector_top - 0.7), left + 2.0, edge_top)))
+        pins["VSS"].append(("met4", db.DBox(left, row_a, left + 2.0, array_top)))
+    plan = {"pad": pad, "left_side": left_side, "right_side": right_side, "vss_strip": vss_strip,
+            "vdd_strip": vdd_strip, "guard": placed_guard, "diodes": placed_diodes, "core": core,
+            "array_top": array_top, "low_metals": low_metals, "detector_top": detector_top}
+    return top, pins, height, plan
+
+
+def label(top, layout, pins):
+    """Port labels on the pins' own metal, in the pins' order."""
+    for name, shapes in pins.items():
+        for metal, shape in shapes:
+            port(top, layout, metal, name, shape.left, shape.bottom, shape.right, shape.top)
 
 
 def gate_bar(placed, gate, side):
@@ -425,7 +439,8 @@ def gate_bar(placed, gate, side):
 def main(path):
     path = Path(path)
     layout = new_layout()
-    top, pins, height = draw(layout, path.parent)
+    top, pins, height, _ = draw(layout, path.parent)
+    label(top, layout, pins)
     if not top.dbbox().inside(db.DBox(0, 0, WIDTH, height)):
         raise ValueError(f"the drawing {top.dbbox()} leaves the cell of {WIDTH} by {height} um")
     layout.write(str(path))

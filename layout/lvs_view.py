@@ -1,4 +1,4 @@
-"""LVS view of ain_pad: the connections of cells/ with every lump shorted and every wire load dropped."""
+"""LVS view of an assembled pad: the connections of cells/ with every lump shorted and every wire load dropped."""
 
 import sys
 from pathlib import Path
@@ -173,9 +173,9 @@ def derive(cells, top=TOP):
     return "\n".join(header) + "\n\n" + "\n\n".join(view_of(cells[key], cells) for key in order) + "\n"
 
 
-def main(path):
+def main(path, top=TOP):
     sources = [(str(file.relative_to(ROOT)), file.read_text()) for file in sorted((ROOT / "cells").glob("*.spice"))]
-    text = derive(library(sources))
+    text = derive(library(sources), top)
     out = Path(path)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -183,6 +183,6 @@ def main(path):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1])
+        main(*sys.argv[1:3])
     except NetlistError as error:
         sys.exit(f"lvs_view: {error}")
