@@ -6,51 +6,60 @@
 xprotect PAD core VDD VSS ain_pad
 
 * final stage straps, apart from the pre-driver's feed
-* Each source strip of the final stage has one column of licons along its
+* Inside the driver each source strip has one column of licons along its
 * finger, 29 on a 10 um PMOS strip and 23 on an 8 um NMOS strip, at 585 ohm a
 * cut on P+ and 185 ohm on N+ (the kit's Magic technology file, extract
-* section). With their mcons (9.3 ohm), the met1 on the strip fed from a met2
-* crossing at its middle (0.2 ohm) and four vias to it (1.1 ohm), a PMOS
-* strip comes to 21.9 ohm and an NMOS strip to 9.8 ohm. The legs have 37 PMOS
-* and 14 NMOS source strips, so 0.59 and 0.70 ohm, and the via stacks and
-* met4 rails up to the cell's supply plates add about 0.02 ohm. The well
-* lumps return through the same straps, so the straps carry the final
-* stage's whole current.
-rstrap_driver_vdd VDD vdd_stage 0.61
-rstrap_driver_vss VSS vss_stage 0.72
+* section). With their mcons (9.3 ohm a cut), vias (4.5 ohm), the via2s up
+* to the stage's met3 (3.41 ohm, 11 on a PMOS strip and 4 on an NMOS strip)
+* and the strip's met1 and met2 below them, a PMOS strip comes to 21.0 ohm
+* and an NMOS strip to 9.6 ohm. An end strip carries one finger and the
+* others two, so the 37 PMOS strips act as 36.5 in parallel and the 14 NMOS
+* strips as 13.1, 0.58 and 0.73 ohm. The met3 from the strips to the pins
+* adds 0.18 ohm on VDD_STAGE (6.65 um high over 60 um of strips, then 10 um
+* to the right edge) and 0.12 ohm on VSS_STAGE (4.3 um over 27 um, then 2 um
+* to the left edge). The route from the pins to the cell's supply plates is
+* not drawn yet. The well lumps return through the same straps, so the
+* straps carry the final stage's whole current.
+rstrap_driver_vdd VDD vdd_stage 0.76
+rstrap_driver_vss VSS vss_stage 0.85
 
 * well taps of the final stage's legs, to its own rails
-* The driver is not drawn yet, so these lumps take the rows that its netlist
-* implies: one row a leg, 0.58 um strips and 0.5 um gates (1.08 um a finger),
-* each leg in a well of its own inside a tap ring 0.37 um from the diffusion
-* (hvdifftap.15b). The drain junctions inject under the whole row and the
-* current spreads through the well to the ring on all four sides. For even
-* injection over the row, the mean drop gives its resistance in squares. A
-* long row comes close to w/12l, as the 56.7 x 10 um PMOS boost row does
-* with 0.016, while the 7.1 x 8 um NMOS base row also drains through its
-* ends and gets 0.048 instead of 0.094. Both wells use the low-injection
-* sheet resistance, as the primary diodes' lumps do, so they are upper bounds
-* under a zap. The licons on the rings are at 0.34 um pitch, one column on
-* the PMOS legs' N+ rings and two on the NMOS legs' P+ rings.
-* N-well through the kit's rnwell, as rwell_up: the 20.0 x 10 um base row is
-* 0.0354 squares, written as 1.47 um over the ring's two long sides (41.5
-* um), 60 ohm at typical
-rwell_pmos_base nwell_base pmos_base_taps rnwell w=41.5 l=1.47
-* 185 licons on its N+ ring (1.00 ohm) and their mcons (0.05 ohm)
-rcontact_pmos_base pmos_base_taps vdd_stage 1.05
-* the 56.7 x 10 um boost row, 0.0160 squares, 1.84 um over 115 um: 27 ohm
-rwell_pmos_boost nwell_boost pmos_boost_taps rnwell w=115 l=1.84
-* 401 licons on its N+ ring (0.46 ohm) and their mcons (0.02 ohm)
-rcontact_pmos_boost pmos_boost_taps vdd_stage 0.48
-* P-well through sw_pw_rs with its tc1 and tc2, as rwell_dn: the 7.1 x 8 um
-* base row is 0.0483 squares, 184 ohm at typical
-rwell_nmos_base pwell_base nmos_base_taps r={sw_pw_rs*0.0483} tc1=3.531e-3 tc2=7.238e-6
-* 194 licons on its P+ ring (3.02 ohm) and their mcons (0.05 ohm)
-rcontact_nmos_base nmos_base_taps vss_stage 3.07
-* the 20.0 x 8 um boost row, 0.0322 squares, 123 ohm at typical
-rwell_nmos_boost pwell_boost nmos_boost_taps r={sw_pw_rs*0.0322} tc1=3.531e-3 tc2=7.238e-6
-* 346 licons on its P+ ring (1.69 ohm) and their mcons (0.03 ohm)
-rcontact_nmos_boost nmos_boost_taps vss_stage 1.72
+* Each leg is a row of 0.29 um strips (0.62 um for the NMOS drains) and 0.5
+* um gates, in a tap ring 0.37 um from the diffusion on three sides and 0.87
+* um beyond the gate heads on the fourth. The drain junctions inject evenly
+* under the row and the current spreads through the well to the ring, so
+* the mean drop over the row, solved on a 50 nm grid with the ring's inner
+* edge held, gives the lump in squares. Both wells use the low-injection
+* sheet resistance, as the primary diodes' lumps do, so they are upper
+* bounds under a zap. The contact lumps hold the ring's licons and mcons,
+* its met1 and met2 as a twelfth of the loop (current taken in all along it
+* and out at one point), and the metal from the ring to the port's pin.
+* N-well through the kit's rnwell, as rwell_up: the 14.5 x 10 um base row in
+* its 15.3 x 11.2 um ring is 0.0452 squares, written as 1.38 um over the
+* ring's two long sides (30.5 um), 77 ohm at typical
+rwell_pmos_base nwell_base pmos_base_taps rnwell w=30.5 l=1.38
+* 156 licons on its N+ ring (1.19 ohm), their mcons (0.06 ohm), the ring's
+* metal (0.97 ohm) and the pin's met2 (0.09 ohm)
+rcontact_pmos_base pmos_base_taps vdd_stage 2.31
+* the 41.4 x 10 um boost row in its 42.1 x 11.2 um ring, 0.0235 squares,
+* 1.98 um over 84.2 um: 40 ohm
+rwell_pmos_boost nwell_boost pmos_boost_taps rnwell w=84.2 l=1.98
+* 314 licons on its N+ ring (0.59 ohm), their mcons (0.03 ohm), the ring's
+* metal (1.73 ohm, its far side being the pin's met2 plate) and that plate
+* to the right edge (0.12 ohm)
+rcontact_pmos_boost pmos_boost_taps vdd_stage 2.47
+* P-well through sw_pw_rs with its tc1 and tc2, as rwell_dn: the 6.0 x 8 um
+* base row in its 6.8 x 9.2 um ring is 0.0513 squares, 196 ohm at typical
+rwell_nmos_base pwell_base nmos_base_taps r={sw_pw_rs*0.0513} tc1=3.531e-3 tc2=7.238e-6
+* 136 licons on its P+ ring (4.30 ohm), their mcons (0.07 ohm), the ring's
+* metal (0.53 ohm) and the pin's met2 (0.11 ohm)
+rcontact_nmos_base nmos_base_taps vss_stage 5.01
+* the 17.5 x 8 um boost row in its 18.2 x 9.2 um ring, 0.0392 squares, 150
+* ohm at typical
+rwell_nmos_boost pwell_boost nmos_boost_taps r={sw_pw_rs*0.0392} tc1=3.531e-3 tc2=7.238e-6
+* 272 licons on its P+ ring (2.15 ohm), their mcons (0.04 ohm), the ring's
+* metal (0.81 ohm) and the 24 via2s up to the pin's met3 pad (0.14 ohm)
+rcontact_nmos_boost nmos_boost_taps vss_stage 3.14
 
 * ESD sizing of the final stage
 * The drains, their contacts and the rings are sized for the larger of the
