@@ -8,9 +8,10 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES := rc_detector trigger_inverter clamp_unit primary_diodes secondary_guard
+DIO_LEAVES := output_driver input_receiver
 SETUP := build/setup.done
 
-.PHONY: all setup signoff test unit bench corners crossings layout model records dio_share datasheet clean
+.PHONY: all setup signoff test unit bench corners crossings layout model records dio_share datasheet clean FORCE
 
 all: signoff
 
@@ -39,12 +40,18 @@ build/layout/ain_pad.gds build/layout/ain_pad.lef &: layout/ain_pad.py layout/le
     $(foreach cell,$(LEAVES),build/layout/$(cell).gds)
 	$(KLAYOUT_PYTHON) layout/ain_pad.py build/layout/ain_pad.gds
 
-# its LVS view, the connections of cells/ain_pad.spice with the lumps shorted
-build/lvs/ain_pad.spice: layout/lvs_view.py $(wildcard cells/*.spice)
-	@mkdir -p build/lvs
-	$(PYTHON) layout/lvs_view.py $@
+# dio_pad places the same floorplan through layout/ain_pad.py, with its driver and receiver
+build/layout/dio_pad.gds build/layout/dio_pad.lef &: layout/dio_pad.py layout/ain_pad.py layout/lef.py \
+    layout/layers.py $(foreach cell,$(LEAVES) $(DIO_LEAVES),build/layout/$(cell).gds)
+	$(KLAYOUT_PYTHON) layout/dio_pad.py build/layout/dio_pad.gds
 
-layout: $(foreach cell,$(LEAVES),build/layout/$(cell).gds) build/layout/ain_pad.lef build/lvs/ain_pad.spice
+# their LVS views, the connections of cells/ with the lumps shorted
+build/lvs/%.spice: layout/lvs_view.py $(wildcard cells/*.spice)
+	@mkdir -p build/lvs
+	$(PYTHON) layout/lvs_view.py $@ $*
+
+layout: $(foreach cell,$(LEAVES) $(DIO_LEAVES),build/layout/$(cell).gds) \
+    build/layout/ain_pad.lef build/layout/dio_pad.lef build/lvs/ain_pad.spice build/lvs/dio_pad.spice
 
 # sign-off of the whole cell
 signoff: $(SETUP) layout
@@ -54,9 +61,22 @@ signoff: $(SETUP) layout
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests records doc
 
+# Configurations run CONFIG_JOBS at a time, each into a log of its own, and
+# the logs are printed in order once all have ended.
+CONFIG_JOBS ?= 3
+CONFIG_LOGS := $(patsubst signoff/%.toml,build/configs/%.log,$(CONFIGS))
+
+build/configs/%.log: FORCE
+	@mkdir -p build/configs
+	@signoff run signoff/$*.toml > $@ 2>&1; echo $$? > build/configs/$*.status
+
 test: unit layout signoff/corners.toml
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; done; exit $$status
+	@rm -rf build/configs
+	@$(MAKE) --no-print-directory -j$(CONFIG_JOBS) $(CONFIG_LOGS)
+	@status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  cat build/configs/$$name.log; test "$$(cat build/configs/$$name.status)" = 0 || status=1; done; exit $$status
+
+FORCE:
 
 # one bench at one corner, e.g. make bench BENCH=hold CORNER=ff_cold
 BENCH ?= zap_ps
@@ -110,7 +130,7 @@ DATASHEET_BUILD ?= build
 
 datasheet: $(SETUP) layout
 	$(PYTHON) doc/figures.py $(DATASHEET_BUILD) doc
-	$(KLAYOUT_PYTHON) layout/pictures.py core $(LEAVES) ain_pad
+	$(KLAYOUT_PYTHON) layout/pictures.py core $(LEAVES) ain_pad $(DIO_LEAVES) dio_pad
 	$(PYTHON) doc/tables.py $(DATASHEET_BUILD)
 
 # transistor records of the whole cell for the datasheet, outside CI; tables

@@ -34,6 +34,8 @@ WELLS = {
     "xdut.pwell_boost": "xdut.vss_stage",
 }
 STRAPS = ("xdut.rstrap_driver_vdd", "xdut.rstrap_driver_vss")
+# PAD itself, and the drains' side of their contact lump
+PAD_NODES = ("pad", "xdut.driver_pad")
 PROBED = ("pad", "vdd", "vss", "source", "xdut.core", "xdut.vdd_stage", "xdut.vss_stage")
 PER_STATE = ("current_a", "supply_v", "core_max_v", "core_min_v", "driver_share_pct")
 
@@ -121,7 +123,7 @@ def thick_oxide_devices(listing):
             devices[name] = tuple(node.lower() for node in fields[:4])
     if not devices:
         raise RunError("no g5v0d10v5 transistor in the cell")
-    if not any("pad" in nodes for nodes in devices.values()):
+    if not any(node in PAD_NODES for nodes in devices.values() for node in nodes):
         raise RunError("no g5v0d10v5 transistor on PAD")
     return devices
 

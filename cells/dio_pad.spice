@@ -17,11 +17,18 @@ xprotect PAD core VDD VSS ain_pad
 * strips as 13.1, 0.58 and 0.73 ohm. The met3 from the strips to the pins
 * adds 0.18 ohm on VDD_STAGE (6.65 um high over 60 um of strips, then 10 um
 * to the right edge) and 0.12 ohm on VSS_STAGE (4.3 um over 27 um, then 2 um
-* to the left edge). The route from the pins to the cell's supply plates is
-* not drawn yet. The well lumps return through the same straps, so the
-* straps carry the final stage's whole current.
-rstrap_driver_vdd VDD vdd_stage 0.76
-rstrap_driver_vss VSS vss_stage 0.85
+* to the left edge), 0.76 ohm to VDD_STAGE's pin and 0.85 ohm to VSS_STAGE's.
+* The driver sits beyond the bond pad, so its current then runs the whole
+* 62 um of the side bus down beside the diodes (met1 to met4 4.05 um wide
+* and met5 5.6 um wide, 0.139 ohm, with 0.98 um of met2 given up to the core
+* signals on the VSS side, 0.142 ohm) and over the array's plates to the
+* clamp (0.018 and 0.018 ohm). It shares the bus with the diodes' current,
+* which this lump leaves out, so the driver's rail sees up to 0.05 ohm times
+* the diodes' current less than the drawn bus gives. The well lumps return
+* through the same straps, so the straps carry the final stage's whole
+* current.
+rstrap_driver_vdd VDD vdd_stage 0.92
+rstrap_driver_vss VSS vss_stage 1.01
 
 * well taps of the final stage's legs, to its own rails
 * Each leg is a row of 0.29 um strips (0.62 um for the NMOS drains) and 0.5
@@ -62,19 +69,33 @@ rwell_nmos_boost pwell_boost nmos_boost_taps r={sw_pw_rs*0.0392} tc1=3.531e-3 tc
 rcontact_nmos_boost nmos_boost_taps vss_stage 3.14
 
 * ESD sizing of the final stage
-* The drains, their contacts and the rings are sized for the larger of the
-* stage's shares with the well lumps in place and shorted, which the zap
-* benches print. The larger is with the lumps shorted at ss_hot, 64 % of the
-* 1.33 A pulse under PS through the PMOS (0.85 A) and 55 % under NS through
-* the NMOS (0.73 A). At the PAD route's density (66 mA per um of met3, 28 mA
-* per um of met1 or met2, 2.25 mA a licon or mcon) the drain route needs
-* 12.9 um of met3. The 35 PMOS drain strips take 24 mA each, so 11 licons and
-* 0.44 um of met1 each way from a crossing at the strip's middle. The 12 NMOS
-* drain strips take 61 mA each, so 27 licons and 1.1 um of met1 and met2
-* together each way. The rings need 380 licons on N+ and 326 on P+ and hold
-* 586 and 540.
+* The drains, their contacts and the drain route are sized for the larger of
+* the stage's shares with the well lumps in place and shorted, which the zap
+* benches print: with the lumps shorted at ss_hot, 64 % of the 1.33 A pulse
+* under PS through the PMOS (0.85 A) and 55 % under NS through the NMOS
+* (0.73 A), at the PAD route's density (66 mA per um of met3 or met4, 28 mA
+* per um of met1 or met2, 2.25 mA a licon or mcon). A PMOS drain strip takes
+* 24 mA and holds 29 licons where 11 are needed. An NMOS drain strip takes
+* 61 mA, so its drains are 0.62 um wide with two columns, 46 licons where 27
+* are needed. The PAD trunk is 13 um of met3, and the assembly joins it to
+* the diodes' PAD plate with 13 um of met4 under a met5 tongue. The rings
+* hold 470 licons on N+ and 408 on P+, against 378 and 324 needed. The
+* rings' own met1 and met2 are as wide as their taps, so they carry 16 to 35
+* mA to a leg's port. That covers the well current only while the well lumps
+* hold it to tens of milliamps. The shorted bound sends most of the share
+* through the wells, and the ring metal does not meet it.
 
-xdriver PAD A OE DS VDD VSS vdd_stage vss_stage nwell_base nwell_boost pwell_base pwell_boost output_driver
+* drains' contacts, which the capacitance-only extraction leaves out
+* An NMOS drain strip has 46 licons on N+ at 185 ohm (4.02 ohm), 44 mcons,
+* 48 vias and 28 via2s (0.43 ohm), so the 12 strips come to 0.37 ohm. A PMOS
+* drain strip has 29 licons on P+ at 585 ohm and 31 other cuts, 21.0 ohm, so
+* its 35 strips come to 0.60 ohm. One lump serves both, at the NMOS value.
+* It moves VOL at 8 mA by 1.5 %, while the PMOS path's remaining 0.23 ohm
+* would move VDD - VOH by under 1 %, and it leaves the drivers' shares of a
+* pulse, which size the metal, slightly high.
+rdrain_contacts PAD driver_pad 0.37
+
+xdriver driver_pad A OE DS VDD VSS vdd_stage vss_stage nwell_base nwell_boost pwell_base pwell_boost output_driver
 xreceiver core IE PU PD Y VDD VSS input_receiver
 
 .ends dio_pad

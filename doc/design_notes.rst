@@ -613,7 +613,120 @@ The drain metal, contacts and tap rings are sized for the larger share,
 with the lumps shorted at ss_hot: 0.85 A through the PMOS under PS and
 0.73 A through the NMOS under NS. At 2.25 mA a licon, the 12 NMOS drain
 strips of 8 um need 27 licons each, where one column on a 0.58 um strip
-holds 23. The driver's drawing must therefore lengthen or add NMOS fingers,
-or widen their drain strips for two columns. The drain contacts' own
-resistance (about 0.6 ohm on the PMOS) is not in the netlist, so the
-printed shares are upper bounds on that account.
+holds 23, which the drawing answers with two columns (below).
+
+With the driver and the receiver drawn and extracted, ``make dio_share``
+gives the table below. The well and strap lumps now come from the drawn
+rows, the straps carry the side buses that the driver's current runs down
+from its band beyond the bond pad, and a 0.37 ohm lump holds the drains'
+contacts. Each of these lowers the share against the schematic's, most
+with the lumps shorted, so the sizing above stays on the safe side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, drawn driver
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - ``zap_ps``, lumps in place
+     - 19.9 / 26.1 / 21.7
+     - 20.9 / 26.9 / 22.9
+     - 21.6 / 28.4 / 23.5
+     - 18.0 / 23.2 / 19.8
+     - 19.1 / 25.4 / 20.8
+   * - ``zap_ps``, lumps shorted
+     - 49.2 / 50.1 / 50.0
+     - 54.3 / 54.9 / 55.0
+     - 53.1 / 54.1 / 53.8
+     - 44.9 / 45.6 / 45.7
+     - 44.5 / 45.6 / 45.4
+   * - ``zap_ns``, lumps in place
+     - 6.1
+     - 7.6
+     - 6.3
+     - 5.8
+     - 5.1
+   * - ``zap_ns``, lumps shorted
+     - 40.1
+     - 49.0
+     - 41.3
+     - 38.1
+     - 31.7
+
+The NMOS share with the lumps in place stays near the schematic's 5.5 to 8 %, so
+the isolated P-wells extract as nets of their own. The largest shorted
+shares are now 0.73 A through the PMOS and 0.65 A through the NMOS.
+
+The digital pad drawn
+---------------------
+
+The driver's drawn delay chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``output_driver`` drawn and extracted, ``a_to_pad_fall_ds_high`` read
+3.05 ns at ss_cold against its 3 ns limit (2.55 ns on the schematic).
+
+Cause: the extraction puts 74 fF on the boost PMOS gate and 36 fF on the
+base one, where the schematic had estimated 12 and 8 fF, and the drawn
+wiring of the delay chain slows the delayed copy of A. A falling PAD waits
+for the delayed copy to turn the PMOS off before the NMOS turns on, so the
+whole extra delay lands on that edge.
+
+Fix: the three delay inverters went from L = 0.3 to 0.2 um. The drawn gap
+between the two copies of A is now 0.37 ns rising and 0.41 ns falling at tt,
+against 0.32 and 0.41 ns on the schematic, and the edge reads 2.71 ns at
+ss_cold and ss_hot (``signoff run signoff/dio_pad.toml``, all seven leaves
+extracted). Shoot-through stays at 2.47 % or less.
+
+NMOS drain contacts
+~~~~~~~~~~~~~~~~~~~
+
+One licon column on an 8 um NMOS drain strip holds 23 cuts where the
+shorted share of a pad-negative pulse (0.73 A over 12 strips) needs 27.
+Lengthening the fingers to 10 um would not fit the 29 um band beside the
+2 um spacing between high-voltage wells, so the NMOS drain strips are 0.62 um
+wide with two columns, 46 licons each. The sources keep one column, because
+the channel carries at most about 0.1 A of a pulse and the rest leaves
+through the wells.
+
+The driver's pins and the assembly
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing of the driver brought A, OE and DS out as met1 pins on
+its left edge, fed by met2 lines along its bottom. In the 75 um cell that
+leaves 0.5 um beside the driver, room for one track, and the three lines
+shield each other from below. The pins now sit on the driver's bottom edge
+at the foot of each input's climb to its track, where the three tracks come
+in under the driver from the cell's left margin. The drawing and its LVS
+are otherwise unchanged.
+
+The same margin carries the core signals past the diodes. ``ain_pad``'s VSS
+side bus gives up 0.98 um of met2 there in ``dio_pad`` (27 mA of the 1.33 A
+it is sized for, and 0.8 mohm on its rail lump, which the netlist leaves out
+as too small to move any figure). The spacing is 0.28 um and not 0.14 um,
+because the bus is wider than 3 um.
+
+The driver's well current
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The zap benches show that the final stage's sources carry at most 0.33 A of
+a pulse (``zap_ps`` at ss_hot with the PMOS on), and the rest of its share
+leaves through the wells and their tap rings. The rings' licons are sized
+for the shorted share (470 on N+ and 408 on P+ against 378 and 324 needed),
+but their met1 and met2 are as wide as the taps and carry only 16 to 35 mA
+to a leg's port. That is enough while the well lumps hold the well current
+to tens of milliamps, and not for the shorted bound, which sends most of the
+0.85 A (PMOS) or 0.73 A (NMOS) through the wells. The rings would need wide
+metal over their whole length with the port fed from many points. This
+stays open in ``signoff/pending``.
+
+The receiver's pulls
+~~~~~~~~~~~~~~~~~~~~
+
+Each 49 um pull resistor is drawn as two 24.5 um stripes joined at their
+heads, so it carries four heads instead of two. The pulls rose by about
+1 kohm, to 57.1 and 53.4 kohm at tt (``dio_pulls``, receiver extracted),
+well inside the 25 to 100 kohm rows.

@@ -16,7 +16,11 @@ come from the same runs with all five leaves drawn and extracted, and rows
 modes in place. Rows 33 to 37 come from the review of the digital pad's
 plan, and their results from ``signoff run signoff/dio_pad.toml`` in a
 clean-clone ``.ci/run`` (shared leaves extracted, driver and receiver as
-schematic) and from ``make dio_share``.
+schematic) and from ``make dio_share``. Rows 38 to 40 come from the review
+of the plan for drawing the digital pad, and their results from the same
+runs with all seven leaves drawn and extracted, from
+``signoff run signoff/dio_pad_cell.toml`` on the assembled cell and from
+``make dio_share`` on the drawing.
 
 .. list-table::
    :header-rows: 1
@@ -394,3 +398,53 @@ schematic) and from ``make dio_share``.
        stand-in that follows PAD while IE is low and counts one wrong
        sample. The logic check's IE-low vectors wait for the Verilog and
        Liberty views.
+   * - 38
+     - high
+     - Once the driver and the receiver are drawn, every row of
+       ``dio_pad.toml`` simulates their extraction and runs no LVS, so the
+       two faults planted in their schematics change nothing that is
+       simulated, and the faults check would fail at every corner.
+     - Both faults move into the blocks' layout scripts and are rebuilt
+       with ``make layout``: the pre-driver's gates drawn as make-before-break
+       in ``layout/output_driver.py``, with its inverters' widths exchanged
+       as in the schematic fault, and p3 and n3 left out of
+       ``layout/input_receiver.py``.
+     - The faults check of ``dio_pad.toml``: ``break_before_make_reversed``
+       takes ``shoot_through`` to 16.1 to 19.1 % at the five corners
+       (against 2.47 % at most without it), and ``schmitt_feedback_removed``
+       takes ``schmitt_hysteresis`` to 0.011 V or less. Reversing the
+       gates' logic alone gave 3.3 %, which the row would not catch, so the
+       fault also swaps the inverters' widths. The driver's own
+       configuration adds a drain via row left out of one NMOS finger,
+       which its LVS catches.
+   * - 39
+     - high
+     - Without isolation, the NMOS legs' P+ rings and every VSS tap sit on
+       one substrate and extract as one net. The driver's LVS would then
+       fail against its separate well ports, and the extracted NMOS bodies
+       would tie straight to VSS, bypassing the P-well lumps, so the
+       shorted share would be read as the real one.
+     - Each NMOS leg and its P+ ring are drawn under the substrate-isolation
+       marker (81/53) and extracted with capacitance only. The N-well ring
+       around them is a guard on VDD, not the isolation.
+     - The driver's LVS matches with PWELL_BASE and PWELL_BOOST as nets of
+       their own (``signoff run signoff/output_driver.toml``). ``make
+       dio_share`` on the drawing gives an NMOS share under a pad-negative
+       pulse of 5.1 to 7.6 % with the lumps in place, against 32 to 49 %
+       with them shorted, inside the schematic's 5.5 to 8 % band at every
+       corner but ff_cold (5.1 %, where the schematic gave 5.5 %).
+   * - 40
+     - medium
+     - The bond pad covers the primary diodes, so the driver cannot sit
+       under it. A band for the driver between the diodes and the clamp
+       array would lengthen both rails by about 0.06 ohm, which the reused
+       rail lumps of ``ain_pad`` would not see.
+     - The driver is a band of its own beyond the bond pad, outside the
+       path between the diodes and the clamp, so the rail lumps of
+       ``ain_pad`` stay true. The driver's strap lumps carry the whole
+       length of the side buses that its current runs down. The area goal
+       is at most 16,000 um^2.
+     - ``signoff run signoff/dio_pad_cell.toml``: 15,949 um^2 of drawn
+       extent, a 75 x 213.155 um LEF (15,987 um^2), DRC, LVS and LEF pass.
+       The supply under the pad-positive pulse is at most 2.18 V (ss_hot)
+       on the drawn cell, against 2.19 V on the schematic driver.

@@ -131,6 +131,11 @@ def test_a_listing_without_a_thick_oxide_device_on_pad_is_refused():
         dio_zap.thick_oxide_devices(LISTING.replace(" pad ", " xdut.drain "))
 
 
+def test_drains_behind_their_contact_lump_count_as_on_pad():
+    devices = dio_zap.thick_oxide_devices(LISTING.replace(" pad ", " xdut.driver_pad "))
+    assert any("xdut.driver_pad" in nodes for nodes in devices.values())
+
+
 def test_a_garbled_transistor_line_is_refused():
     with pytest.raises(dio_zap.RunError):
         dio_zap.thick_oxide_devices(LISTING.replace("pad xdut.xdriver.pgate xdut.vdd_stage xdut.nwell_base "

@@ -253,61 +253,103 @@ The final stage is pfet_g5v0d10v5 and nfet_g5v0d10v5 at L = 0.5 um, 700 um
 of PMOS in 10 um fingers and 192 um of NMOS in 8 um fingers, written one
 instance a finger because the kit's cards put a fixed body network in
 every instance. Its gates see PAD, which reaches 6 to 7 V under the TLP, so
-it is thick oxide. The pre-driver gives each device's gate a gap of 0.3 to
-0.7 ns with both devices off at every edge. The receiver and the pulls sit
+it is thick oxide. The pre-driver gives each device's gate a gap of about
+0.4 ns with both devices off at every edge. The receiver and the pulls sit
 behind R_ser on CORE, which the guard holds within a diode drop of the
 rails, so they are thin oxide.
 
+### Layout
+
+`dio_pad` is one hard macro, written as GDS and LEF by `make layout`.
+`layout/dio_pad.py` places the floorplan of `ain_pad` through the same
+code in `layout/ain_pad.py`, so the protection, its rails and their lumps
+are those of `ain_pad`. The output driver is a band of its own beyond the
+bond pad, outside the path between the primary diodes and the clamp array,
+and the receiver sits in the band above the array, right of the guard.
+A, OE, DS, IE, PU, PD and Y are on the core edge, left of the detector.
+PAD, VDD and VSS are as in `ain_pad`.
+
+| Cell | Size | Area |
+|---|---|---|
+| `dio_pad` | 75 x 213.155 um | 15,987 um^2 (goal: at most 16,000) |
+| `ain_pad` | 75 x 181.55 um | 13,616 um^2 |
+| the kit's 3.3 V GPIO pad, for comparison | 80 x 198 um | 15,837 um^2 (its LEF) |
+
+| Block | Size | Drawn |
+|---|---|---|
+| `output_driver` | 73.95 x 28.6 um | the two PMOS legs in a row, each in an N-well of its own inside an N+ ring, with a P+ guard ring on VSS around both; the two NMOS legs and the thin-oxide pre-driver in the row below, each NMOS leg with its P+ ring under the substrate-isolation marker, inside an N-well guard ring on VDD |
+| `input_receiver` | 29.2 x 12.3 um | IE inverter, Schmitt, footer and keeper, NOR and the pull switches in one row, the two pulls folded below as four 24.5 um res_high_po stripes |
+
+![dio_pad](doc/dio_pad.png)
+
+`signoff run signoff/dio_pad_cell.toml` checks the assembled cell: DRC in
+both decks, LVS against the connections of `cells/dio_pad.spice` with the
+lumps shorted, the LEF, the area goal (15,949 um^2 of drawn extent) and
+the pad leakage of the flat extraction (at most 8.9 nA at 1.98 V and
+85 C, against the 100 nA row). The driver and the receiver have
+configurations of their own: VOL at 8 mA on the driver alone (at most
+0.346 V, ss_hot) and the hysteresis on the receiver alone (at least
+0.236 V, ff_hot).
+
+### Results
+
 The rows below are the project's own, at the five corners of the lock,
-from `signoff run signoff/dio_pad.toml` in a clean-clone `.ci/run` of the
-commit that added the cell. The shared leaves are extracted (capacitance
-only). The driver and the receiver are schematics with estimated wire
-loads, because they are not drawn yet. Every row is met.
+from `signoff run signoff/dio_pad.toml` with all seven leaves drawn and
+extracted (capacitance only), the strap, well and contact lumps computed
+from the drawing. Every row is met.
 
 | Row | Limit | tt | Worst |
 |---|---|---|---|
-| VOL at 2 mA, DS low / 8 mA, DS high (`dio_drive`) | at most 0.45 V | 0.188 / 0.194 V | 0.349 / 0.357 V, ss_hot |
-| VDD - VOH at -2 mA / -8 mA (`dio_drive`) | at most 0.45 V | 0.184 / 0.195 V | 0.325 / 0.357 V, ss_cold |
-| A to PAD, 15 pF, DS high, rise / fall (`dio_delay`) | at most 3 ns | 1.53 / 1.79 ns | 2.37 ns ss_cold / 2.55 ns ss_hot |
-| A to PAD, 15 pF, DS low, rise / fall (`dio_delay`) | at most 8 ns | 3.51 / 4.11 ns | 5.79 ns ss_cold / 5.93 ns ss_hot |
-| OE to PAD enable, high / low (`dio_enable`) | at most 3 ns | 1.30 / 1.37 ns | 2.08 ns ss_cold / 1.98 ns ss_hot |
-| OE to PAD disable, high / low (`dio_enable`) | at most 3 ns | 2.51 / 2.15 ns | 2.68 / 2.27 ns, ss_hot |
-| Shoot-through charge, worse edge (`dio_shoot`) | at most 10 % of 15 pF x VDD | 1.40 % | 1.53 %, ss_hot |
-| Schmitt rising threshold (`dio_schmitt`) | at most 0.65 VDD | 0.597 VDD | 0.621 VDD, ss_cold |
+| VOL at 2 mA, DS low / 8 mA, DS high (`dio_drive`) | at most 0.45 V | 0.190 / 0.199 V | 0.351 / 0.364 V, ss_hot |
+| VDD - VOH at -2 mA / -8 mA (`dio_drive`) | at most 0.45 V | 0.185 / 0.201 V | 0.327 / 0.368 V, ss_cold |
+| A to PAD, 15 pF, DS high, rise / fall (`dio_delay`) | at most 3 ns | 1.68 / 1.89 ns | 2.63 / 2.71 ns, ss_cold |
+| A to PAD, 15 pF, DS low, rise / fall (`dio_delay`) | at most 8 ns | 3.70 / 4.29 ns | 6.11 ns ss_cold / 6.18 ns ss_hot |
+| OE to PAD enable, high / low (`dio_enable`) | at most 3 ns | 1.44 / 1.49 ns | 2.29 ns ss_cold / 2.15 ns ss_hot |
+| OE to PAD disable, high / low (`dio_enable`) | at most 3 ns | 2.64 / 2.26 ns | 2.84 ns ss_cold / 2.40 ns ss_hot |
+| Shoot-through charge, worse edge (`dio_shoot`) | at most 10 % of 15 pF x VDD | 2.37 % | 2.47 %, ss_hot |
+| Schmitt rising threshold (`dio_schmitt`) | at most 0.65 VDD | 0.598 VDD | 0.622 VDD, ss_cold |
 | Schmitt falling threshold (`dio_schmitt`) | at least 0.35 VDD | 0.442 VDD | 0.387 VDD, ss_cold |
-| Hysteresis (`dio_schmitt`) | at least 0.15 V | 0.278 V | 0.245 V, ff_hot |
-| PAD to Y, slower edge (`dio_receive`) | at most 1 ns | 0.49 ns | 0.64 ns, ss_cold |
-| Pull-up, PAD at 0 / pull-down, PAD at VDD (`dio_pulls`) | 25 to 100 kohm | 56.2 / 52.4 kohm | 47.8 to 65.3 / 44.9 to 60.4 kohm |
+| Hysteresis (`dio_schmitt`) | at least 0.15 V | 0.280 V | 0.246 V, ff_hot |
+| PAD to Y, slower edge (`dio_receive`) | at most 1 ns | 0.50 ns | 0.66 ns, ss_cold |
+| Pull-up, PAD at 0 / pull-down, PAD at VDD (`dio_pulls`) | 25 to 100 kohm | 57.1 / 53.4 kohm | 48.7 to 66.3 / 45.8 to 61.5 kohm |
 | Pad leakage, tri-stated, 1.98 V, 85 C (`dio_leak`) | at most 100 nA | 4.30 nA | 8.89 nA, ff |
-| Supply current, IE low, PAD at VDD/2 (`dio_idle`) | at most 1 uA | 0.002 uA | 0.109 uA, ff_hot |
-| Supply leakage, 1.8 V, 27 C, tt (`dio_leak`) | at most 200 nA | 1.66 nA | |
-| Supply leakage, 1.98 V, 85 C, ff (`dio_leak`) | at most 20 uA | | 112 nA, ff_hot |
+| Supply current, IE low, PAD at VDD/2 (`dio_idle`) | at most 1 uA | 0.002 uA | 0.105 uA, ff_hot |
+| Supply leakage, 1.8 V, 27 C, tt (`dio_leak`) | at most 200 nA | 1.67 nA | |
+| Supply leakage, 1.98 V, 85 C, ff (`dio_leak`) | at most 20 uA | | 108 nA, ff_hot |
 | Function, 25 MHz into 15 pF, outside driver, IE low (`dio_function`) | no wrong sample | 0 of 26 | 0 of 26, every corner |
-| Clamp current while toggling from the powered-mode supply (`dio_toggle`) | at most 5 mA | 0.055 mA | 0.081 mA, ff_cold |
-| Supply, TLP pad to ground (`zap_ps`, worst driver state) | at most 4.0 V | 2.06 V | 2.19 V, ss_hot |
+| Clamp current while toggling from the powered-mode supply (`dio_toggle`) | at most 5 mA | 0.053 mA | 0.078 mA, ff_cold |
+| Supply, TLP pad to ground (`zap_ps`, worst driver state) | at most 4.0 V | 2.06 V | 2.18 V, ss_hot |
 | Supply, TLP supply to ground (`zap_ds`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot |
 | Supply, worst of the six modes (`zap_*`, `modes_*`) | at most 4.0 V | 2.11 V | 2.25 V, ss_hot |
 | CORE, positive TLP (`zap_ps`) | at most 4.5 V | 3.04 V | 3.11 V, ss_cold |
-| CORE, negative TLP (`zap_ns`) | at least -1.5 V | -0.99 V | -1.02 V, ss_cold |
-| Any two terminals of a thick-oxide device, six modes | at most 10.5 V | 5.53 V | 6.63 V, ss_hot (pad negative to VDD) |
+| CORE, negative TLP (`zap_ns`) | at least -1.5 V | -0.99 V | -1.03 V, ss_cold |
+| Any two terminals of a thick-oxide device, six modes | at most 10.5 V | 5.50 V | 6.60 V, ss_hot (pad negative to VDD) |
 
 The zap and modes benches run the driver in each of its three unpowered
-states (both drivers off, PMOS on, NMOS on) and take the worst. While the
-pad toggles, VDD droops by 21 to 31 mV and overshoots by 15 to 19 mV
-(`dio_toggle`, printed). The pad capacitance that the whole cell adds
-at half the supply and 1 MHz, the receiver's gate included, is 1.49 pF at
-tt and from 1.39 pF (ff_cold) to 1.60 pF (ss_hot), and up to 1.73 pF with
-PAD at 0 V (`signoff sim` of `dio_pad_cap` at each corner, printed and not
-bounded). The drivers' drains carry 26 to 31 % of a pad-positive pulse and
-6 to 8 % of a pad-negative one; the design notes give both views of that
-share, with the well lumps in place and shorted.
+states (both drivers off, PMOS on, NMOS on) and take the worst. Both
+planted faults are caught on the extraction: the reversed
+break-before-make, drawn in the driver's script, takes shoot-through to
+16.1 to 19.1 %, and the Schmitt's feedback pair left out of the
+receiver's drawing takes the hysteresis to 0.011 V or less. The driver's
+own configuration catches a drain via row left out of one NMOS finger by
+LVS. The pad capacitance that the whole drawn cell adds at half the supply
+and 1 MHz, the receiver's gate and the bond pad included, is 1.75 pF at tt
+and from 1.66 pF (ff_cold) to 1.85 pF (ss_hot), and up to 1.98 pF with
+PAD at 0 V (`signoff sim` of `dio_pad_cap` on the flat extraction in
+`signoff/dio_pad_cell.toml` at each corner, printed and not bounded). The
+driver's drawn PAD wiring adds about 0.3 pF of it. The drivers' drains
+carry 23 to 28 % of a pad-positive pulse and 5 to 8 % of a pad-negative
+one; the design notes give both views of that share, with the well lumps
+in place and shorted.
 
 The pad is not fail-safe. With VDD off, a high level on PAD powers VDD
 through D_up and the PMOS drains, so a powered neighbour must not drive
 PAD while this chip is off.
 
-The driver and the receiver are not drawn yet, and `dio_pad` has no
-Liberty or Verilog view yet. Those stand in `signoff/pending`.
+The metal of the driver's tap rings is sized for the well current with the
+well lumps in place, not for the shorted bound that the drains and
+contacts are sized for; that stands in `signoff/pending` with the Liberty
+and Verilog views, which `dio_pad` does not have yet.
 
 ## Running
 
@@ -337,8 +379,8 @@ While designing, `make bench BENCH=hold CORNER=ff_cold` runs one bench at
 one corner, `make corners` (or `make corners VIEW=schematic`) runs every
 bench at every corner into `build/corners/`, `make crossings` writes
 `doc/crossings.rst`, and `make layout` writes `build/layout/CELL.gds` for
-every leaf and the assembled cell, `build/layout/ain_pad.lef` and
-`build/lvs/ain_pad.spice`. `make dio_share` runs `dio_pad`'s `zap_ps` and
+every leaf and both assembled cells, their LEFs `build/layout/ain_pad.lef`
+and `build/layout/dio_pad.lef`, and their LVS views in `build/lvs/`. `make dio_share` runs `dio_pad`'s `zap_ps` and
 `zap_ns` at every corner with the driver's well lumps in place and shorted
 (`records/dio_share.toml`, outside CI). The datasheet's records run outside CI: `make
 model` runs the model bench at every corner into `build/model/`, `make
