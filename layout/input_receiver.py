@@ -176,6 +176,16 @@ def pin_track(draw, y, right):
     draw("met1", 0.0, y - PIN_HEIGHT / 2, right + 0.16, y + PIN_HEIGHT / 2)
 
 
+def complement(draw, p_x, n_x, p_width, gate_x):
+    """An inverter's output from its PMOS and 0.42 um NMOS drains up to the spare track and on to a gate."""
+    p_end, n_end = row_centre("p", p_width), row_centre("n", 0.42)
+    via(draw, p_x, p_end, on_li1=True)
+    via(draw, n_x, n_end, on_li1=True)
+    via(draw, n_x, IE_BAR_TRACK)
+    riser(draw, (n_x, n_end), (p_x, p_end))
+    track(draw, IE_BAR_TRACK, n_x, gate_x)
+
+
 def tap_strip(draw, bottom, left, right):
     """A contacted tap strip under a met1 rail."""
     for name in ("tap", "li1", "met1"):
@@ -317,12 +327,7 @@ def draw_block(layout):
     track(draw, IE_HIGH, IE_RISER, KEEPER_GATE)
 
     # IE's complement to the NOR
-    p_end, n_end = row_centre("p", 0.84), row_centre("n", 0.42)
-    via(draw, ie_bar_p, p_end, on_li1=True)
-    via(draw, ie_bar_n, n_end, on_li1=True)
-    via(draw, ie_bar_n, IE_BAR_TRACK)
-    riser(draw, (ie_bar_n, n_end), (ie_bar_p, p_end))
-    track(draw, IE_BAR_TRACK, ie_bar_n, NOR_IE_GATE)
+    complement(draw, ie_bar_p, ie_bar_n, 0.84, NOR_IE_GATE)
 
     # CORE: pin, the Schmitt gates, and down to the middle stripes' heads
     core_head = (bottoms[1] + bottoms[2] + STRIPE) / 2
@@ -381,12 +386,7 @@ def draw_block(layout):
         track(draw, IE_LOW, riser_x, gate_x)
 
     # PU's complement to both switch gates
-    p_end, n_end = row_centre("p", 0.42), row_centre("n", 0.42)
-    via(draw, pu_bar_p, p_end, on_li1=True)
-    via(draw, pu_bar_n, n_end, on_li1=True)
-    via(draw, pu_bar_n, IE_BAR_TRACK)
-    riser(draw, (pu_bar_n, n_end), (pu_bar_p, p_end))
-    track(draw, IE_BAR_TRACK, pu_bar_n, SWITCH_GATE)
+    complement(draw, pu_bar_p, pu_bar_n, 0.42, SWITCH_GATE)
 
     # switches to their stripes: pull_up on met2 to stripe 0, pull_down on li1 to stripe 3
     up_end, up_head = row_centre("p", 2.0), bottoms[0] + STRIPE / 2
