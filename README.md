@@ -361,15 +361,17 @@ installed by the Makefile.
     make signoff    # draws every block, then signoff run signoff/ain_pad.toml
     make test       # own measurement tests, then signoff run on every configuration
 
-`.ci/run` installs what it uses and calls `make test`. In a clean clone on 8
-cores with an empty HOME it took 10 min 27 s with 355 tests and the eight
-configurations, the apt and pip installs included. Of that, `dio_pad` took
-213 s for its 40 rows and 36 s for its two faults. Before `dio_pad`, a run
-with 273 tests and seven configurations took 2 min 39 s, and 6 min 43 s on
-a freshly booted machine, with 250 s for the 27 rows of `ain_pad`. Each of
-`dio_pad`'s benches takes 11 to 31 s at ss_cold (`signoff sim` with other
-runs sharing the machine), the longest being `dio_delay`, and each zap or
-mode bench runs the three driver states in one ngspice process. One whole
+`.ci/run` installs what it uses and calls `make test`, which runs the
+configurations three at a time, each into its own log, and prints the logs
+in order. In a clean clone on 8 cores with an empty HOME it took 4 min 21 s
+with 370 tests and the eleven configurations, the apt and pip installs
+included; `dio_pad` took 212 s for its 40 rows on the seven extracted
+leaves and 23 s for its two faults, and `ain_pad` 223 s for its 27 rows,
+side by side. On the drawn cell, `dio_delay` takes 17.3 s at ss_cold and
+`zap_ps` and `modes_nd` about 14 s (`signoff sim` on an idle machine; the
+other benches were timed at 11 to 31 s at ss_cold on the schematic driver
+and receiver), and each zap or mode bench runs the three driver states in
+one ngspice process. One whole
 `signoff run signoff/ain_pad.toml` takes about 2 min 20 s on 8 cores, and
 `modes`, the longest bench, about 44 s a corner (six runs of about 7 s).
 Of the further stress modes, `pin_to_pin` takes 14 to 20 s a corner,
