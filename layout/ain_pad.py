@@ -85,8 +85,8 @@ def opened(region, width):
     return region.sized(-half).sized(half) & region
 
 
-def cut_array(cell, layout, name, area, inset=None):
-    """A centred array of cuts inside a DBox, on the 5 nm grid."""
+def cut_boxes(name, area, inset=None):
+    """The cuts of a centred array inside a DBox, on the 5 nm grid."""
     size, pitch, margin = CUTS[name]
     margin = margin if inset is None else inset
     left, bottom, right, top = area.left + margin, area.bottom + margin, area.right - margin, area.top - margin
@@ -98,9 +98,13 @@ def cut_array(cell, layout, name, area, inset=None):
         first = snap((low + high) / 2 - ((count - 1) * pitch + size) / 2)
         return [first + n * pitch for n in range(count)]
 
-    for x in starts(left, right):
-        for y in starts(bottom, top):
-            box(cell, layout, name, x, y, x + size, y + size)
+    return [db.DBox(x, y, x + size, y + size) for x in starts(left, right) for y in starts(bottom, top)]
+
+
+def cut_array(cell, layout, name, area, inset=None):
+    """A centred array of cuts inside a DBox, on the 5 nm grid."""
+    for cut in cut_boxes(name, area, inset):
+        box(cell, layout, name, cut.left, cut.bottom, cut.right, cut.top)
 
 
 def stack(cell, layout, lowest, highest, area):
@@ -358,9 +362,10 @@ def draw(layout, folder, name="ain_pad", channel=0.0, core_route=True):
             else db.DBox(bar.right + 0.1, bar.bottom, side.right, side.top)
         for metal in METALS[:4]:
             low = low_metals if metal in ("met1", "met2") and side is left_side else side.bottom
+            carved = side is left_side and metal == "met2"
+            box(top, layout, metal, side.left + channel if carved else side.left, low, side.right, side.top)
+            # the cuts above and below the carved met2 keep to it
             left = side.left + channel if side is left_side and metal in ("met1", "met2") else side.left
-            box(top, layout, metal, side.left + channel if side is left_side and metal == "met2" else side.left,
-                low, side.right, side.top)
             if metal != "met4":
                 cut_array(top, layout, CUT_ABOVE[metal], db.DBox(max(left, beside.left), beside.bottom,
                                                                  beside.right, beside.top))
@@ -415,7 +420,7 @@ def draw(layout, folder, name="ain_pad", channel=0.0, core_route=True):
         pins["VSS"].append(("met4", db.DBox(left, row_a, left + 2.0, array_top)))
     plan = {"pad": pad, "left_side": left_side, "right_side": right_side, "vss_strip": vss_strip,
             "vdd_strip": vdd_strip, "guard": placed_guard, "diodes": placed_diodes, "core": core,
-            "array_top": array_top, "low_metals": low_metals, "detector_top": detector_top}
+            "array_top": array_top}
     return top, pins, height, plan
 
 

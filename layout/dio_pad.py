@@ -6,16 +6,15 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ain_pad import (CUTS, DBU, WIDTH, Leaf, Placed, cut_array, draw as draw_protection, label,  # noqa: E402
-                     snap, to_region)
-from layers import DRAWING, box  # noqa: E402
+from ain_pad import (CUTS, DBU, WIDTH, Leaf, Placed, cut_array, cut_boxes, draw as draw_protection,  # noqa: E402
+                     label, snap, to_region)
+from layers import box, new_layout  # noqa: E402
 from lef import abstract  # noqa: E402
 
 # The driver carries up to 0.85 A of a pad pulse (its PMOS under PS with the
 # well lumps shorted), so the PAD landing and the stage rails are sized at the
 # protection's densities: 66 mA per um of met3 or met4, 98 mA per um of met5,
 # 3.1 mA a via3 and 50 mA a via4.
-STAGE_A = 0.85
 
 # A, OE and DS pass the diodes on met2 beside the VSS side bus, which gives up
 # this much of its met2 for them (27 mA of its 1.33 A at 28 mA per um).
@@ -98,20 +97,11 @@ def net_metal(placed, metal, pin):
 
 def cuts_over(top, layout, name, region, avoid):
     """Cut arrays over every rectangle of a region, leaving out cuts that would touch a cut already there."""
-    size, _, margin = CUTS[name]
-    keep_clear = avoid.sized(round(size / DBU))
+    keep_clear = avoid.sized(round(CUTS[name][0] / DBU))
     for piece in region.decompose_trapezoids_to_region().each():
-        area = piece.bbox().to_dtype(DBU)
-        if area.width() < size + 2 * margin or area.height() < size + 2 * margin:
-            continue
-        scratch = db.Layout()
-        scratch.dbu = DBU
-        cell = scratch.create_cell("cuts")
-        cut_array(cell, scratch, name, area)
-        for shape in cell.shapes(scratch.layer(*DRAWING[name])).each():
-            if not keep_clear.interacting(db.Region(shape.box)).is_empty():
-                continue
-            top.shapes(layout.layer(*DRAWING[name])).insert(shape.box)
+        for cut in cut_boxes(name, piece.bbox().to_dtype(DBU)):
+            if keep_clear.interacting(to_region(cut)).is_empty():
+                box(top, layout, name, cut.left, cut.bottom, cut.right, cut.top)
 
 
 def connect_pad(top, layout, plan, driver):
@@ -259,8 +249,7 @@ def fan(top, layout, metal, ends, targets, tracks):
 
 def main(path):
     path = Path(path)
-    layout = db.Layout()
-    layout.dbu = 0.001
+    layout = new_layout()
     top, pins, height = draw(layout, path.parent)
     if not top.dbbox().inside(db.DBox(0, 0, WIDTH, height)):
         raise ValueError(f"the drawing {top.dbbox()} leaves the cell of {WIDTH} by {height} um")
